@@ -1,33 +1,11 @@
 calibrate: tune_null with the sar in d_cosim, lo running, rf terminated
-.include ../spice/lo_buf.spice
-.include ../spice/mixer_quad.spice
-.include ../spice/rf_cap.spice
-.include ../spice/ota.spice
-.include ../spice/cmfb.spice
-.include ../spice/tia_fb.spice
-.include ../spice/lvl_shift.spice
-.include ../spice/idac.spice
-.include ../spice/strongarm.spice
-.include ../spice/clk_buf.spice
-.include ../spice/bias.spice
-.include ../spice/tia.spice
-.include ../spice/channel.spice
-.include sg13g2_stdcell.spice
-.include ../spice/sar_logic.spice
-.include ../spice/tune_null.spice
+.include include/top.sp
 
 .param rfamp=0
-.param flo=2.44g
-.param tlo={1/flo}
 
 vdd vdd 0 {vdd}
 
-* lo, 50 ohm, 30 ps edges (10 to 90 %)
-* a tanh-shaped square has no breakpoints, which cuts the time points by a fifth against pulse()
-blop lops 0 v={vdd/2}*(1+tanh(4.8*sin(2*pi*flo*time)))
-blon lons 0 v={vdd/2}*(1-tanh(4.8*sin(2*pi*flo*time)))
-rlop lops lop 50
-rlon lons lon 50
+.include include/lo_run.sp
 
 * 20 mhz clock, rising edges at 10 ns + k 50 ns
 vclk clks 0 pulse(0 {vdd} 10n 30p 30p {25n-30p} 50n)
@@ -45,10 +23,7 @@ rrfn rfsn rfn 100
 
 xdut rfp rfn lop lon clk rst_n outp outn done vdd 0 tune_null
 
-* channel filter input
-clp outp 0 1p
-cln outn 0 1p
-rlf outp outn 20k
+.include include/load.sp
 
 .control
 set num_threads=1

@@ -1,26 +1,11 @@
 hd3: third harmonic of a 1 mhz tone through the switches held on in one phase, receive mode
-.include ../spice/lo_buf.spice
-.include ../spice/mixer_quad.spice
-.include ../spice/rf_cap.spice
-.include ../spice/ota.spice
-.include ../spice/cmfb.spice
-.include ../spice/tia_fb.spice
-.include ../spice/lvl_shift.spice
-.include ../spice/idac.spice
-.include ../spice/strongarm.spice
-.include ../spice/bias.spice
-.include ../spice/tia.spice
-.include ../spice/channel.spice
+.include include/channel.sp
 
 .param hamp=0.02
 
 vdd vdd 0 {vdd}
 
-* lo held in one phase
-vlop lops 0 {vdd}
-vlon lons 0 0
-rlop lops lop 50
-rlon lons lon 50
+.include include/lo_held.sp
 
 * rf port terminated
 rrfp rfp 0 100
@@ -37,21 +22,12 @@ chn hrn xdut.xopen.rfqn 1u
 
 * receive mode, code 0, latch idle
 vcal cal 0 0
-vsign sign 0 0
-vm5 m5 0 0
-vm4 m4 0 0
-vm3 m3 0 0
-vm2 m2 0 0
-vm1 m1 0 0
-vm0 m0 0 0
-vstb strobe 0 0
+vdone done 0 {vdd}
+.include include/code0.sp
 
-xdut rfp rfn lop lon outp outn cal sign m5 m4 m3 m2 m1 m0 strobe cmp vdd 0 channel
+xdut rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp vdd 0 channel
 
-* channel filter input
-clp outp 0 1p
-cln outn 0 1p
-rlf outp outn 20k
+.include include/load.sp
 
 .option method=gear reltol=1e-4
 .control

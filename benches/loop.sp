@@ -1,26 +1,11 @@
 loop: tia, cmfb and servo loops by tian's method, switches on, rf_cap and source in place
-.include ../spice/lo_buf.spice
-.include ../spice/mixer_quad.spice
-.include ../spice/rf_cap.spice
-.include ../spice/ota.spice
-.include ../spice/cmfb.spice
-.include ../spice/tia_fb.spice
-.include ../spice/lvl_shift.spice
-.include ../spice/idac.spice
-.include ../spice/strongarm.spice
-.include ../spice/bias.spice
-.include ../spice/tia.spice
-.include ../spice/channel.spice
+.include include/channel.sp
 
 .param calv=0
 
 vdd vdd 0 {vdd}
 
-* lo held in one phase
-vlop lops 0 {vdd}
-vlon lons 0 0
-rlop lops lop 50
-rlon lons lon 50
+.include include/lo_held.sp
 
 * rf source terminated
 rrfp rfp 0 100
@@ -28,16 +13,10 @@ rrfn rfn 0 100
 
 * mode and code
 vcal cal 0 {calv*vdd}
-vsign sign 0 0
-vm5 m5 0 0
-vm4 m4 0 0
-vm3 m3 0 0
-vm2 m2 0 0
-vm1 m1 0 0
-vm0 m0 0 0
-vstb strobe 0 0
+vdone done 0 {(1-calv)*vdd}
+.include include/code0.sp
 
-xdut rfp rfn lop lon outp outn cal sign m5 m4 m3 m2 m1 m0 strobe cmp otap otan cmco cmci srvo srvi vdd 0 channel_open
+xdut rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp otap otan cmco cmci srvo srvi vdd 0 channel_open
 
 * probes: series source from the return (driving) side to the forward side, current into the return side
 vpdp outp otap dc 0 ac 0
@@ -49,10 +28,7 @@ ipcm 0 cmco dc 0 ac 0
 vpsr srvi srvo dc 0 ac 0
 ipsr 0 srvo dc 0 ac 0
 
-* channel filter input
-clp outp 0 1p
-cln outn 0 1p
-rlf outp outn 20k
+.include include/load.sp
 
 .control
 set num_threads=1

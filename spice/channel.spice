@@ -1,9 +1,9 @@
-.subckt channel rfp rfn lop lon outp outn cal sign m5 m4 m3 m2 m1 m0 strobe cmp vdd vss
-xopen rfp rfn lop lon outp outn cal sign m5 m4 m3 m2 m1 m0 strobe cmp outp outn cmc cmc srv srv vdd vss channel_open
+.subckt channel rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp vdd vss
+xopen rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp outp outn cmc cmc srv srv vdd vss channel_open
 .ends channel
 
 * the three loops open at otap/otan, cmco/cmci and srvo/srvi for the loop bench
-.subckt channel_open rfp rfn lop lon outp outn cal sign m5 m4 m3 m2 m1 m0 strobe cmp otap otan cmco cmci srvo srvi vdd vss
+.subckt channel_open rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp otap otan cmco cmci srvo srvi vdd vss
 xrf rfp rfn rfqp rfqn rf_cap
 xlop lop lo1 vdd vss lo_buf
 xlon lon lo2 vdd vss lo_buf
