@@ -8,9 +8,12 @@ from meas.signals import MeasureError, crossings, edge_time, mean_over_periods, 
 
 BITS = ("sign", "m5", "m4", "m3", "m2", "m1", "m0")
 WINDOW_PERIODS = 40
-BEFORE_RELEASE = 2e-9
+BEFORE_TRIAL = 2e-9
 SETTLED_AFTER = 500e-9
 MIN_STEP = 50e-3
+DRIFT_WINDOW = 2.7e3 * 39e-12
+DRIFT_LIMIT = 1e-3
+DRIFT_POINTS = 1001
 
 
 def supply(plot, fallback):
@@ -31,23 +34,56 @@ def code_trace(plot, threshold):
     return signed_code([plot.vector(f"v({bit})") for bit in BITS], threshold)
 
 
-def msb_step(plot, time, differential, release, threshold, period):
+def code_changes(plot, time, threshold, after):
+    changes = []
+    for bit in BITS:
+        vector = plot.vector(f"v({bit})")
+        for rising in (True, False):
+            changes += [x for x in crossings(time, vector, threshold, rising) if x > after]
+    return sorted(changes)
+
+
+def msb_step(plot, time, release, threshold, period):
     start = edge_time(time, plot.vector("v(m5)"), threshold, rising=True, after=release)
 
     # bits switched by the same clock edge cross within a few bridge edges, so a change closer than
     # two LO periods to the MSB edge belongs to that edge
-    guard = start + 2 * period
-    changes = []
-    for bit in BITS:
-        vector = plot.vector(f"v({bit})")
-        changes += [x for x in crossings(time, vector, threshold, True) if x > guard]
-        changes += [x for x in crossings(time, vector, threshold, False) if x > guard]
+    changes = code_changes(plot, time, threshold, start + 2 * period)
     if not changes:
         raise MeasureError("no code change after the MSB trial")
-    return start, min(changes)
+    return start, changes[0]
 
 
-def measure_run(plot, lo_hz, vdd=None):
+def first_trial(plot, time, release, threshold):
+    changes = code_changes(plot, time, threshold, release)
+    if not changes:
+        raise MeasureError("no code change after the release")
+    return changes[0]
+
+
+def wrong_polarity_time(plot, time, release, threshold):
+    negative = plot.vector("v(sign)")[-1] > threshold
+
+    # the code is constant between two successive bit crossings, so it is read at each midpoint
+    instants = np.unique([release, *code_changes(plot, time, threshold, release), time[-1]])
+    middles = 0.5 * (instants[1:] + instants[:-1])
+    code = signed_code([np.interp(middles, time, plot.vector(f"v({bit})")) for bit in BITS], threshold)
+    wrong = code > 0 if negative else code < 0
+    return float(np.sum(np.diff(instants)[wrong]))
+
+
+def drift(time, differential, period, window):
+    if window <= 0:
+        raise MeasureError("drift window must be positive")
+    stop = time[-1]
+    if stop - window - period < time[0]:
+        raise MeasureError(f"run of {(stop - time[0]) * 1e9:.1f} ns is shorter than the "
+                           f"{window * 1e9:.1f} ns drift window")
+    instants = np.linspace(stop - window, stop, DRIFT_POINTS)
+    return float(np.ptp(moving_average(time, differential, period, instants)))
+
+
+def measure_run(plot, lo_hz, vdd=None, drift_window=DRIFT_WINDOW):
     period = 1 / lo_hz
     time = plot.scale
     differential = plot.vector("v(outp)") - plot.vector("v(outn)")
@@ -59,18 +95,29 @@ def measure_run(plot, lo_hz, vdd=None):
     if release + SETTLED_AFTER > time[-1]:
         raise MeasureError(f"run ends {(time[-1] - release) * 1e9:.1f} ns after release, "
                            f"{SETTLED_AFTER * 1e9:.0f} ns are needed")
+    moved = drift(time, differential, period, drift_window)
+    if moved > DRIFT_LIMIT:
+        raise MeasureError(f"output moves {moved * 1e3:.2f} mV over the last {drift_window * 1e9:.1f} ns, "
+                           f"more than {DRIFT_LIMIT * 1e3:.0f} mV: the residual is not settled")
 
+    before = first_trial(plot, time, release, threshold) - BEFORE_TRIAL
+    settled = mean_over_periods(time, differential, release + SETTLED_AFTER, period, WINDOW_PERIODS)
     figures = [
-        ("before_mv", mean_over_periods(time, differential, release - BEFORE_RELEASE, period, WINDOW_PERIODS) * 1e3),
+        ("before_mv", mean_over_periods(time, differential, before, period, WINDOW_PERIODS) * 1e3),
         ("residual_mv", mean_over_periods(time, differential, time[-1], period, WINDOW_PERIODS) * 1e3),
-        ("settled_mv", mean_over_periods(time, differential, release + SETTLED_AFTER, period, WINDOW_PERIODS) * 1e3),
+        ("settled_mv", abs(settled) * 1e3),
+        ("settled_sign", 1.0 if settled >= 0 else -1.0),
         ("cal_ns", (done - release) * 1e9),
         ("idd_ma", -mean_over_periods(time, plot.vector("i(vdd)"), time[-1], period, WINDOW_PERIODS) * 1e3),
         ("code", float(signed_code([plot.vector(f"v({bit})")[-1] for bit in BITS], threshold))),
+        ("wrong_polarity_ns", wrong_polarity_time(plot, time, release, threshold) * 1e9),
     ]
+    if plot.has("v(cal)"):
+        fall = edge_time(time, plot.vector("v(cal)"), threshold, rising=False, after=release)
+        figures.append(("catchup_ns", (fall - done) * 1e9))
 
-    remarks = []
-    start, end = msb_step(plot, time, differential, release, threshold, period)
+    remarks = [f"output moves {moved * 1e3:.3f} mV over the last {drift_window * 1e9:.1f} ns"]
+    start, end = msb_step(plot, time, release, threshold, period)
     levels = moving_average(time, differential, period, [start, end])
     step = abs(levels[1] - levels[0])
     if step > MIN_STEP:
@@ -121,6 +168,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply when v(vdd) is not saved (default $SIGNOFF_VDD)")
     parser.add_argument("--file", default="calibrate.raw")
     parser.add_argument("--png", help="write a PNG of the transient")
+    parser.add_argument("--drift-ns", type=float, default=DRIFT_WINDOW * 1e9,
+                        help="window at the end of the run in which the output may move 1 mV at most (default R_F C_F)")
     args = parser.parse_args(argv)
 
     def measure():
@@ -128,7 +177,7 @@ def main(argv=None):
         if vdd is None and os.environ.get("SIGNOFF_VDD"):
             vdd = float(os.environ["SIGNOFF_VDD"])
         plot = raw.load(cli.folder(args) / args.file)
-        figures, remarks, marks = measure_run(plot, args.lo_hz, vdd)
+        figures, remarks, marks = measure_run(plot, args.lo_hz, vdd, args.drift_ns * 1e-9)
         if args.png:
             plot_png(args.png, plot, marks, 1 / args.lo_hz)
         return figures, remarks

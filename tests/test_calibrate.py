@@ -15,6 +15,7 @@ TAU = 8e-9
 TAIL, TAIL_TAU = 0.02, 120e-9
 IDD = 4.7e-3
 STOP = 1.3e-6
+DRIFT_WINDOW = 2.7e3 * 39e-12
 
 # sign then magnitude bits after each edge, for an offset of 303 mV and 10 mV steps
 SEQUENCE = [
@@ -37,29 +38,32 @@ def _logic(time, changes, initial):
     return level
 
 
-def _bits(time):
+def _bits(time, lag):
     names = ["sign"] + [f"m{k}" for k in range(5, -1, -1)]
     vectors = {}
     for index, name in enumerate(names):
         changes = []
         for instant, (sign, magnitude) in zip(EDGES, SEQUENCE):
             bit = sign if index == 0 else (magnitude >> (6 - index)) & 1
-            changes.append((instant, bit))
+            changes.append((instant + lag.get(name, 0), bit))
         vectors[f"v({name})"] = _logic(time, changes, 0)
     return vectors
 
 
-def _run(lsb=0.01, stop=STOP, save_vdd=True):
+def _run(lsb=0.01, stop=STOP, save_vdd=True, drift=0.0, polarity=1, lag=None, catchup=None):
     time = _grid(stop)
 
-    # offset drifting until release, trim steps, then the reconnection tail after done
-    differential = OFFSET + SLOPE * np.minimum(time - RELEASE, 0)
+    # offset drifting until the first trial, trim steps, then the reconnection tail after done
+    differential = OFFSET + SLOPE * np.minimum(time - EDGES[0], 0)
     code = 0
     for instant, (sign, magnitude) in zip(EDGES, SEQUENCE):
         new = -magnitude if sign else magnitude
         differential = differential + (new - code) * lsb * (1 - np.exp(-np.maximum(time - instant, 0) / TAU))
         code = new
     differential = differential + TAIL * np.exp(-np.maximum(time - DONE, 0) / TAIL_TAU) * (time > DONE)
+    # a ramp that moves the output by drift over the last R_F C_F of the run
+    differential = differential + drift * np.clip((time - stop + DRIFT_WINDOW) / DRIFT_WINDOW, 0, 1)
+    differential = polarity * differential
     differential = differential + 0.02 * np.sin(2 * np.pi * LO_HZ * time) + 0.005 * np.sin(4 * np.pi * LO_HZ * time + 1)
 
     vectors = {
@@ -72,7 +76,9 @@ def _run(lsb=0.01, stop=STOP, save_vdd=True):
     }
     if save_vdd:
         vectors["v(vdd)"] = np.full_like(time, VDD)
-    vectors.update(_bits(time))
+    if catchup is not None:
+        vectors["v(cal)"] = _logic(time, [(DONE + catchup, 0)], 1)
+    vectors.update(_bits(time, lag or {}))
     return vectors
 
 
@@ -98,7 +104,7 @@ def test_figures(bench):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
 
-    # before release the offset ramps, so the window position shows in the mean
+    # the offset ramps until the first trial, so the window position shows in the mean
     before = OFFSET - SLOPE * (2e-9 + 20 * PERIOD)
     assert values["before_mv"] == pytest.approx(before * 1e3, abs=0.01)
 
@@ -106,6 +112,7 @@ def test_figures(bench):
     settled = final + TAIL * _window_mean(lambda t: np.exp(-(t - DONE) / TAIL_TAU), RELEASE + 500e-9)
     residual = final + TAIL * _window_mean(lambda t: np.exp(-(t - DONE) / TAIL_TAU), STOP)
     assert values["settled_mv"] == pytest.approx(settled * 1e3, abs=0.01)
+    assert values["settled_sign"] == 1
     assert values["residual_mv"] == pytest.approx(residual * 1e3, abs=0.01)
     assert values["settled_mv"] - values["residual_mv"] > 1.0
 
@@ -113,6 +120,57 @@ def test_figures(bench):
     assert values["idd_ma"] == pytest.approx(IDD * 1e3, abs=1e-3)
     assert values["code"] == -30
     assert values["tau_ns"] == pytest.approx(TAU * 1e9, rel=0.01)
+    assert values["wrong_polarity_ns"] == 0
+    assert "catchup_ns" not in values
+
+
+def test_negative_offset_keeps_signs_apart(tmp_path):
+    _write(tmp_path, polarity=-1)
+    result = run_module("meas.calibrate", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    final = OFFSET - 0.300
+    settled = final + TAIL * _window_mean(lambda t: np.exp(-(t - DONE) / TAIL_TAU), RELEASE + 500e-9)
+    assert values["settled_mv"] == pytest.approx(settled * 1e3, abs=0.01)
+    assert values["settled_sign"] == -1
+    assert values["residual_mv"] < -1
+    assert values["before_mv"] < -290
+
+
+@pytest.mark.parametrize("moved, passes", [(0.5e-3, True), (2e-3, False)])
+def test_drift_over_the_last_rc(tmp_path, moved, passes):
+    _write(tmp_path, drift=moved)
+    result = run_module("meas.calibrate", "--dir", tmp_path)
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert "residual_mv" in figures(result.stdout)
+    else:
+        assert result.returncode != 0
+        assert "not settled" in result.stderr
+        assert result.stdout == ""
+
+
+def test_drift_window_option(tmp_path):
+    _write(tmp_path, stop=700e-9)
+    result = run_module("meas.calibrate", "--dir", tmp_path)
+    assert result.returncode != 0 and "over the last 105.3 ns" in result.stderr
+    result = run_module("meas.calibrate", "--dir", tmp_path, "--drift-ns", 20)
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("lag, expected", [({"sign": 100e-12}, 0.1), ({"m5": 100e-12}, 0.0), ({"sign": 250e-12}, 0.25)])
+def test_wrong_polarity(tmp_path, lag, expected):
+    _write(tmp_path, lag=lag)
+    result = run_module("meas.calibrate", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["wrong_polarity_ns"] == pytest.approx(expected, abs=0.005)
+
+
+def test_catchup(tmp_path):
+    _write(tmp_path, catchup=25e-9)
+    result = run_module("meas.calibrate", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["catchup_ns"] == pytest.approx(25, abs=1e-3)
 
 
 def test_png(bench, tmp_path):
