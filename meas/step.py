@@ -1,0 +1,91 @@
+import os
+import sys
+
+import numpy as np
+
+from meas import cli, raw
+from meas.calibrate import BITS, code_changes, signed_code, supply
+from meas.signals import MeasureError, edge_time, moving_average
+
+MSB = 32
+STROBE_AFTER = 40e-9
+SETTLED_AFTER = 160e-9
+FILES = ("step_0.raw", "step_1.raw")
+
+
+def code_at(plot, time, instant, threshold):
+    return int(signed_code([np.interp(instant, time, plot.vector(f"v({bit})")) for bit in BITS], threshold))
+
+
+def measure_step(plot, lo_hz, vdd=None, strobe=STROBE_AFTER, settled=SETTLED_AFTER):
+    period = 1 / lo_hz
+    time = plot.scale
+    differential = plot.vector("v(outp)") - plot.vector("v(outn)")
+    threshold = supply(plot, vdd) / 2
+    if not 0 < strobe < settled:
+        raise MeasureError(f"strobe at {strobe * 1e9:.4g} ns must fall between the step and the settled "
+                           f"reading at {settled * 1e9:.4g} ns")
+
+    step = edge_time(time, plot.vector("v(m5)"), threshold, rising=True)
+    if step + settled > time[-1]:
+        raise MeasureError(f"{plot.source}: run ends {(time[-1] - step) * 1e9:.1f} ns after the step, "
+                           f"{settled * 1e9:.0f} ns are needed")
+
+    # the record holds one step from code 0 to the MSB of the sign, which is set a strobe time or more before
+    if code_at(plot, time, step - period, threshold) != 0:
+        raise MeasureError(f"{plot.source}: the step does not start from code 0")
+    changes = [x for x in code_changes(plot, time, threshold, step - strobe) if x <= step + settled]
+    if len(changes) != 1:
+        raise MeasureError(f"{plot.source}: {len(changes)} code changes from {strobe * 1e9:.0f} ns before the step "
+                           "to the settled reading, only the MSB may switch")
+    code = code_at(plot, time, step + settled, threshold)
+    if abs(code) != MSB:
+        raise MeasureError(f"{plot.source}: code {code} after the step, not +-{MSB}")
+    direction = 1 if code > 0 else -1
+
+    before, at_strobe, final = moving_average(time, differential, period, [step, step + strobe, step + settled])
+    swing = final - before
+    if swing * direction <= 0:
+        raise MeasureError(f"{plot.source}: code {code} moves the output by {swing * 1e3:.1f} mV, "
+                           "the step's polarity is swapped")
+
+    # the error counts positive past the settled level and negative short of it
+    error = (at_strobe - final) * direction
+    return {"code": code, "step": abs(swing), "error": error}
+
+
+def main(argv=None):
+    parser = cli.parser("meas.step", "MSB step of the trim DAC in each sign and its error at the strobe")
+    parser.add_argument("--lo-hz", type=float, default=cli.LO_HZ)
+    parser.add_argument("--vdd", type=float, help="supply when v(vdd) is not saved (default $SIGNOFF_VDD)")
+    parser.add_argument("--files", nargs=2, default=FILES, help="the two step records, one for each sign")
+    parser.add_argument("--strobe-ns", type=float, default=STROBE_AFTER * 1e9,
+                        help="strobe instant after the step (default 40)")
+    parser.add_argument("--settled-ns", type=float, default=SETTLED_AFTER * 1e9,
+                        help="instant after the step at which the settled level is read (default 160)")
+    args = parser.parse_args(argv)
+
+    def measure():
+        vdd = args.vdd
+        if vdd is None and os.environ.get("SIGNOFF_VDD"):
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        folder = cli.folder(args)
+        steps = [measure_step(raw.load(folder / name), args.lo_hz, vdd, args.strobe_ns * 1e-9, args.settled_ns * 1e-9)
+                 for name in args.files]
+        if steps[0]["code"] == steps[1]["code"]:
+            raise MeasureError(f"both records step to code {steps[0]['code']}, one of each sign is needed")
+
+        # positive step first
+        steps.sort(key=lambda step: -step["code"])
+        figures = [("msb_step_mv", step["step"] * 1e3) for step in steps]
+        figures += [("trial_error_mv", abs(step["error"]) * 1e3) for step in steps]
+        figures += [("trial_error_sign", 1.0 if step["error"] >= 0 else -1.0) for step in steps]
+        remarks = [f"code {step['code']:+d}: step {step['step'] * 1e3:.2f} mV, "
+                   f"error at the strobe {step['error'] * 1e3:+.3f} mV" for step in steps]
+        return figures, remarks
+
+    return cli.run("meas.step", measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

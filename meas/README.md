@@ -8,26 +8,33 @@ A command prints nothing on standard output unless every figure it owes could be
 
 | command | reads | prints |
 |---|---|---|
-| `python3 -m meas.calibrate` | `calibrate.raw` | before_mv, residual_mv, settled_mv, cal_ns, idd_ma, code, tau_ns |
+| `python3 -m meas.calibrate` | `calibrate.raw` | before_mv, residual_mv, settled_mv, settled_sign, cal_ns, idd_ma, code, wrong_polarity_ns, catchup_ns, tau_ns |
+| `python3 -m meas.step` | `step_0.raw`, `step_1.raw` | msb_step_mv, trial_error_mv, trial_error_sign, each twice |
 | `python3 -m meas.gain --amp-mv 2` | `gain_0.raw`, `gain_90.raw`, `gain_180.raw`, `gain_270.raw` | gain_db, phase_deg |
 | `python3 -m meas.hd3 --f0 1e6 --periods 2` | `hd3.raw` | hd3_dbc, swing_mvpp |
 | `python3 -m meas.noise --f1 1e4 --f2 1e6` | `noise.raw` | vn_mvrms |
 | `python3 -m meas.loop rx cal` | `rx_v.raw`, `rx_i.raw`, `cal_v.raw`, `cal_i.raw` | pm_rx_deg, fu_rx_mhz, pm_cal_deg, fu_cal_mhz |
 | `python3 -m meas.startup` | `startup.raw` | ready_us |
 
-Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is used. `meas.calibrate` also takes `--vdd` (used when `v(vdd)` is not saved, default `SIGNOFF_VDD`) and `--png FILE`. `meas.loop` takes `--forward`, `--return` and `--probe` for the probe's node and source names (default `fwd`, `ret` and `vprobe`). A loop given as `STEM:NAME` is read from `STEM_v.raw` and `STEM_i.raw` and printed as `pm_NAME_deg`, and `--worst NAME=A,B` also prints `pm_NAME_deg` as the smaller margin of loops A and B. `meas.startup` takes `--hold-us` (default 2), `--ramp-end-us`, `--bias` for the bias node's vector and `--bias-min-v` (default 0.15).
+Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is used. `meas.calibrate` and `meas.step` also take `--vdd` (used when `v(vdd)` is not saved, default `SIGNOFF_VDD`). `meas.calibrate` takes `--png FILE` and `--drift-ns` (default 105.3, R_F C_F). `meas.step` takes `--files` for its two records, `--strobe-ns` (default 40) and `--settled-ns` (default 160). `meas.loop` takes `--forward`, `--return` and `--probe` for the probe's node and source names (default `fwd`, `ret` and `vprobe`). A loop given as `STEM:NAME` is read from `STEM_v.raw` and `STEM_i.raw` and printed as `pm_NAME_deg`, and `--worst NAME=A,B` also prints `pm_NAME_deg` as the smaller margin of loops A and B. `meas.startup` takes `--hold-us` (default 2), `--ramp-end-us`, `--bias` for the bias node's vector and `--bias-min-v` (default 0.15).
 
 ## Figures
 
 | figure | meaning | unit |
 |---|---|---|
-| before_mv | outp - outn averaged over the 40 whole LO periods ending 2 ns before `rst_n` rises | mV |
+| before_mv | outp - outn averaged over the 40 whole LO periods ending 2 ns before the first code change after `rst_n` rises | mV |
 | residual_mv | outp - outn averaged over the 40 whole LO periods ending at the last time point | mV |
-| settled_mv | outp - outn averaged over the 40 whole LO periods ending 500 ns after `rst_n` rises | mV |
+| settled_mv | magnitude of outp - outn averaged over the 40 whole LO periods ending 500 ns after `rst_n` rises | mV |
+| settled_sign | sign of that average, +1 or -1 | |
 | cal_ns | first rising edge of `done` after the release, less the rising edge of `rst_n` | ns |
 | idd_ma | mean of -i(vdd) over the 40 whole LO periods ending at the last time point | mA |
 | code | final signed trim code, -mag when `sign` is high and +mag when it is low | LSB |
+| wrong_polarity_ns | total time after the release during which the signed code is non-zero and of the polarity opposite to the final `sign` | ns |
+| catchup_ns | falling edge of `cal` after the release, less the rising edge of `done`; printed only when `v(cal)` is saved | ns |
 | tau_ns | time constant of the MSB trial's output step | ns |
+| msb_step_mv | magnitude of the step of the LO-period average of outp - outn, from the step of `m5` to the settled reading; the step to +32 first, then the step to -32 | mV |
+| trial_error_mv | magnitude of the error of the LO-period average at the strobe instant against the settled reading, in the same order | mV |
+| trial_error_sign | +1 where the output at the strobe is past the settled level, -1 where it falls short of it | |
 | gain_db | 20 log10 of the magnitude of (g_i, g_q) | dB |
 | phase_deg | atan2(g_q, g_i) of the conversion gain | deg |
 | hd3_dbc | third harmonic of the differential output against its fundamental | dBc |
@@ -37,7 +44,7 @@ Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is 
 | fu_NAME_mhz | unity-gain frequency at that crossing | MHz |
 | ready_us | time from the end of the supply ramp until the bias node and the output common mode stay settled | us |
 
-Logic levels (`rst_n`, `done`, `sign`, `m5` to `m0`) are read against vdd/2, with vdd taken from the last point of `v(vdd)`. Edges are found by linear interpolation between time points.
+Logic levels (`rst_n`, `done`, `cal`, `sign`, `m5` to `m0`) are read against vdd/2, with vdd taken from the last point of `v(vdd)`. Edges are found by linear interpolation between time points.
 
 ## Methods
 
@@ -48,6 +55,12 @@ Logic levels (`rst_n`, `done`, `sign`, `m5` to `m0`) are read against vdd/2, wit
 **HD3.** The last `--periods` whole tone periods are resampled uniformly at a power of two points (at least 1024, and four times the simulated points in the window) and transformed with a plain FFT, without a window, because the record is coherent. The fundamental falls in bin `periods` and the third harmonic in bin 3 `periods`. The fundamental's bin must be the largest non-DC bin, so a tone at twice or half of `--f0` is an error. The simulated record must hold at least 64 time points a period, because linear resampling of a coarser grid adds distortion of its own.
 
 **Noise.** The square of `onoise_spectrum` (plot "Noise Spectral Density Curves") is integrated by the trapezoidal rule from f1 to f2. The band edges are interpolated linearly in the squared density. The band must lie inside the swept range.
+
+**Drift.** Before any figure is printed, the one-LO-period moving average of outp - outn is sampled at 1001 points over the last `--drift-ns` of the run. If its peak-to-peak movement exceeds 1 mV, the residual is not yet settled and `meas.calibrate` fails. The default window is R_F C_F (2.7 kohm and 39 pF, 105.3 ns), the time constant of the reconnection tail.
+
+**Code polarity.** The signed code is constant between two successive crossings of any code bit. It is read at the midpoint of each such interval after the release, and wrong_polarity_ns adds up the intervals whose code is non-zero with the polarity opposite to the final `sign`. Crossings are interpolated, so a glitch is timed to within the bits' edge interpolation, not the time grid.
+
+**MSB step.** Each record holds one rising edge of `m5` from code 0, with the sign already set. No other code bit may change from 40 ns before that edge (`--strobe-ns`) to the settled reading, the code must read +32 or -32 after it, and the output must move in the direction of the code (+32 raises outp - outn); otherwise the command fails. The output is the one-LO-period moving average of outp - outn, read at the `m5` edge, at the strobe (`--strobe-ns` after it) and at the settled reading (`--settled-ns` after it). The settled reading at 160 ns leaves 120 ns after the strobe, three time constants of the 39 ns tracking tail (C_F through about 1 kohm), so the part of the trial error that this tail leaves at the strobe is down to 5 % there. The two records must hold one step of each sign.
 
 **Step time constant.** `step_tau` takes the one-LO-period moving average of the output, which removes the LO ripple and leaves an exponential with the same time constant from one period after the step. The average is sampled at 400 points up to the next code change and fitted with vf + a exp(-t / tau) by separable least squares (the linear pair for each tau, then a golden-section search in log tau). The fit is repeated twice on the samples whose remaining error lies between 90% and 10% of the step, so that the slewing onset and the noisy tail carry no weight. The command prints tau_ns only when the MSB step exceeds 50 mV, and otherwise gives the reason on standard error. The end of the MSB trial is the first change of any code bit more than two LO periods after `m5` rises, because the bits set by one clock edge cross within a few bridge edges of each other.
 
