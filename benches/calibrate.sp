@@ -3,16 +3,26 @@ calibrate: tune_null with the sar in d_cosim, lo running, rf terminated
 
 .param rfamp=0
 
+* timing: clock edges at tclock + k 50 ns, reset release, end of the run
+* the delayed clock follows the clock by 3 to 10 ns over corners, so the first delayed edge falls
+* between 9 and 16 ns and a release at 17 ns is just after it everywhere: the longest search
+* the latest cal fall is near tclock + 450 + 10 + 25 ns = 491 ns; the run ends 170 ns later, so a
+* reconnection tail of about 3 mv has decayed to move under 1 mv over the last r_f c_f (105 ns)
+.param tclock=6n
+.param trelease=17n
+.param tstop=660n
+.csparam tstop={tstop}
+
 vdd vdd 0 {vdd}
 
 .include include/lo_run.sp
 
-* 20 mhz clock, rising edges at 10 ns + k 50 ns
-vclk clks 0 pulse(0 {vdd} 10n 30p 30p {25n-30p} 50n)
+* 20 mhz clock
+vclk clks 0 pulse(0 {vdd} {tclock} 30p 30p {25n-30p} 50n)
 rclk clks clk 50
 
-* reset released 7 ns after the clock edge at 60 ns, just after the delayed edge, the slowest case
-vrst rsts 0 pwl(0 0 67n 0 67.03n {vdd})
+* reset
+vrst rsts 0 pwl(0 0 {trelease} 0 {trelease+30p} {vdd})
 rrst rsts rst_n 50
 
 * rf source, 200 ohm differential; rfamp is the emf of a tone at the lo frequency
@@ -27,8 +37,9 @@ xdut rfp rfn lop lon clk rst_n outp outn done vdd 0 tune_null
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(rst_n) v(done) v(vdd) i(vdd) v(xdut.sign) v(xdut.m5) v(xdut.m4) v(xdut.m3) v(xdut.m2) v(xdut.m1) v(xdut.m0)
-tran 20p 700n 0 20p
+save v(outp) v(outn) v(rst_n) v(done) v(vdd) i(vdd) v(xdut.cal) v(xdut.sign) v(xdut.m5) v(xdut.m4) v(xdut.m3) v(xdut.m2) v(xdut.m1) v(xdut.m0)
+tran 20p $&tstop 0 20p
+let cal = v(xdut.cal)
 let sign = v(xdut.sign)
 let m5 = v(xdut.m5)
 let m4 = v(xdut.m4)
@@ -36,6 +47,6 @@ let m3 = v(xdut.m3)
 let m2 = v(xdut.m2)
 let m1 = v(xdut.m1)
 let m0 = v(xdut.m0)
-write calibrate.raw v(outp) v(outn) v(rst_n) v(done) v(vdd) i(vdd) sign m5 m4 m3 m2 m1 m0
+write calibrate.raw v(outp) v(outn) v(rst_n) v(done) v(vdd) i(vdd) cal sign m5 m4 m3 m2 m1 m0
 .endc
 .end
