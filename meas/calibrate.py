@@ -102,13 +102,18 @@ def measure_run(plot, lo_hz, vdd=None, drift_window=DRIFT_WINDOW):
 
     before = first_trial(plot, time, release, threshold) - BEFORE_TRIAL
     settled = mean_over_periods(time, differential, release + SETTLED_AFTER, period, WINDOW_PERIODS)
+
+    # a lone maximum would pass a supply current of the wrong sign
+    supply_current = -mean_over_periods(time, plot.vector("i(vdd)"), time[-1], period, WINDOW_PERIODS)
+    if supply_current <= 0:
+        raise MeasureError(f"supply current reads {supply_current * 1e3:.3g} mA, i(vdd) must flow out of vdd")
     figures = [
         ("before_mv", mean_over_periods(time, differential, before, period, WINDOW_PERIODS) * 1e3),
         ("residual_mv", mean_over_periods(time, differential, time[-1], period, WINDOW_PERIODS) * 1e3),
         ("settled_mv", abs(settled) * 1e3),
         ("settled_sign", 1.0 if settled >= 0 else -1.0),
         ("cal_ns", (done - release) * 1e9),
-        ("idd_ma", -mean_over_periods(time, plot.vector("i(vdd)"), time[-1], period, WINDOW_PERIODS) * 1e3),
+        ("idd_ma", supply_current * 1e3),
         ("code", float(signed_code([plot.vector(f"v({bit})")[-1] for bit in BITS], threshold))),
         ("wrong_polarity_ns", wrong_polarity_time(plot, time, release, threshold) * 1e9),
     ]

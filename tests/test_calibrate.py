@@ -166,6 +166,16 @@ def test_wrong_polarity(tmp_path, lag, expected):
     assert figures(result.stdout)["wrong_polarity_ns"] == pytest.approx(expected, abs=0.005)
 
 
+def test_supply_current_of_the_wrong_sign_fails(tmp_path):
+    vectors = _run()
+    vectors["i(vdd)"] = -vectors["i(vdd)"]
+    write_raw(tmp_path / "calibrate.raw", [("Transient Analysis", vectors)])
+    result = run_module("meas.calibrate", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "must flow out of vdd" in result.stderr
+    assert result.stdout == ""
+
+
 def test_catchup(tmp_path):
     _write(tmp_path, catchup=25e-9)
     result = run_module("meas.calibrate", "--dir", tmp_path)

@@ -27,7 +27,7 @@ Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is 
 | settled_mv | magnitude of outp - outn averaged over the 40 whole LO periods ending 500 ns after `rst_n` rises | mV |
 | settled_sign | sign of that average, +1 or -1 | |
 | cal_ns | first rising edge of `done` after the release, less the rising edge of `rst_n` | ns |
-| idd_ma | mean of -i(vdd) over the 40 whole LO periods ending at the last time point | mA |
+| idd_ma | mean of -i(vdd) over the 40 whole LO periods ending at the last time point; a value that is not positive is an error | mA |
 | code | final signed trim code, -mag when `sign` is high and +mag when it is low | LSB |
 | wrong_polarity_ns | total time after the release during which the signed code is non-zero and of the polarity opposite to the final `sign` | ns |
 | catchup_ns | falling edge of `cal` after the release, less the rising edge of `done`; printed only when `v(cal)` is saved | ns |
