@@ -4,10 +4,10 @@ calibrate: tune_null with the sar in d_cosim, lo running, rf terminated
 .param rfamp=0
 
 * timing: clock edges at tclock + k 50 ns, reset release, end of the run
-* the delayed clock follows the clock by 3 to 10 ns over corners, so the first delayed edge falls
-* between 9 and 16 ns and a release at 17 ns is just after it everywhere: the longest search
-* the latest cal fall is near tclock + 450 + 10 + 25 ns = 491 ns; the run ends 170 ns later, so a
-* reconnection tail of about 3 mv has decayed to move under 1 mv over the last r_f c_f (105 ns)
+* the delayed clock lags by 3 to 10 ns over corners, so the release at 17 ns falls just after the
+* first delayed edge at every corner, which gives the longest search
+* cal falls by 491 ns at the latest; a reconnection tail under 2.9 mv then moves under 1 mv over the
+* last r_f c_f (105 ns) of a run that ends at 660 ns
 .param tclock=6n
 .param trelease=17n
 .param tstop=660n
