@@ -2,6 +2,7 @@ calibrate: tune_null with the sar in d_cosim, lo running, rf terminated
 .include include/top.sp
 
 .param rfamp=0
+.param rfphase=0
 
 * timing: clock edges at tclock + k 50 ns, reset release, end of the run
 * the delayed clock lags by 3 to 10 ns over corners, so the release at 17 ns falls just after the
@@ -25,9 +26,10 @@ rclk clks clk 50
 vrst rsts 0 pwl(0 0 {trelease} 0 {trelease+30p} {vdd})
 rrst rsts rst_n 50
 
-* rf source, 200 ohm differential; rfamp is the emf of a tone at the lo frequency
-vrfp rfsp 0 sin(0 {rfamp/2} {flo})
-vrfn rfsn 0 sin(0 {-rfamp/2} {flo})
+* rf source, 200 ohm differential; rfamp is the emf of a tone at the lo frequency, rfphase its phase
+* against a sine, so a corner's conversion phase can be matched
+vrfp rfsp 0 sin(0 {rfamp/2} {flo} 0 0 {rfphase})
+vrfn rfsn 0 sin(0 {-rfamp/2} {flo} 0 0 {rfphase})
 rrfp rfsp rfp 100
 rrfn rfsn rfn 100
 
