@@ -48,6 +48,11 @@ def phase_margin(frequency, loop_gain):
     return worst_min(margin for _, margin in crossings)
 
 
+def dc_gain_db(frequency, loop_gain):
+    frequency, magnitude, _ = _loop_phase(frequency, loop_gain)
+    return float(magnitude[0])
+
+
 def tian_loop_gain(v_forward, v_return, i_probe, i_injected=1.0):
     # after Tian, Visvanathan, Hantgan and Kundert, "Striving for small-signal stability" (IEEE Circuits
     # and Devices Magazine, 2001), which builds on Middlebrook, "Measurement of loop gain in feedback systems".
@@ -73,12 +78,15 @@ def main(argv=None):
     parser.add_argument("--probe", default="vprobe", help="name of the series probe source")
     parser.add_argument("--worst", action="append", default=[], metavar="NAME=A,B",
                         help="also print pm_NAME_deg, the smaller margin of loops A and B")
+    parser.add_argument("--dc", metavar="NAME",
+                        help="also print dc_gain_db, |T| of loop NAME at its lowest frequency")
     args = parser.parse_args(argv)
 
     def measure():
         directory = cli.folder(args)
         figures = []
         margins = {}
+        low_gains = {}
         for loop in args.loops:
             stem, _, name = loop.rpartition(":")
             stem = stem or name
@@ -91,6 +99,7 @@ def main(argv=None):
                 current_run.vector(f"i({args.probe})"),
             )
             crossings = unity_crossings(voltage_run.scale, loop_gain)
+            low_gains[name] = dc_gain_db(voltage_run.scale, loop_gain)
             if not crossings:
                 raise MeasureError(f"{name}: |T| never crosses 1 in the swept band")
             frequency, margin = min(crossings, key=lambda crossing: crossing[1])
@@ -105,6 +114,10 @@ def main(argv=None):
             if missing:
                 raise MeasureError(f"--worst {name}: no loop named {', '.join(missing)}")
             figures.append((f"pm_{name}_deg", worst_min(margins[member] for member in members)))
+        if args.dc is not None:
+            if args.dc not in low_gains:
+                raise MeasureError(f"--dc: no loop named {args.dc}")
+            figures.append(("dc_gain_db", low_gains[args.dc]))
         return figures, []
 
     return cli.run("meas.loop", measure)

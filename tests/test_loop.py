@@ -7,7 +7,7 @@ import pytest
 
 from conftest import figures, run_module, run_ngspice
 from meas import raw
-from meas.loop import phase_margin, tian_loop_gain, unity_crossings
+from meas.loop import dc_gain_db, phase_margin, tian_loop_gain, unity_crossings
 from meas.signals import MeasureError
 
 # values of tests/cases/tian_loop.cir
@@ -134,3 +134,43 @@ def test_worst_of_unknown_loop_fails(tmp_path):
     result = run_module("meas.loop", "low", "--worst", "both=low,high", "--dir", tmp_path)
     assert result.returncode != 0
     assert "pm_both_deg" not in result.stdout
+
+
+def test_dc_gain_at_lowest_frequency():
+    frequency = np.logspace(2, 9, 281)
+    expected = 20 * math.log10(DC_GAIN)
+    assert dc_gain_db(frequency, _two_pole(frequency)) == pytest.approx(expected, abs=0.01)
+    assert dc_gain_db(frequency, _two_pole(frequency, 2 * DC_GAIN)) == pytest.approx(expected + 6.02, abs=0.01)
+
+
+def test_dc_gain_of_broken_record_fails():
+    frequency = np.logspace(2, 9, 281)
+    loop_gain = _two_pole(frequency)
+    loop_gain[0] = np.nan
+    with pytest.raises(MeasureError):
+        dc_gain_db(frequency, loop_gain)
+
+
+def test_loop_command_prints_dc_gain(tmp_path):
+    run_ngspice("tian_loop.cir", tmp_path)
+    result = run_module("meas.loop", "tian", "--dc", "tian", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(DC_GAIN), abs=0.05)
+    assert "pm_tian_deg" in values
+
+
+def test_dc_gain_of_unknown_loop_fails(tmp_path):
+    run_ngspice("tian_loop.cir", tmp_path)
+    result = run_module("meas.loop", "tian", "--dc", "rx", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "dc_gain_db" not in result.stdout
+
+
+def test_dc_gain_from_garbled_run_fails(tmp_path):
+    run_ngspice("tian_loop.cir", tmp_path)
+    blob = (tmp_path / "tian_v.raw").read_bytes()
+    (tmp_path / "tian_v.raw").write_bytes(blob[: len(blob) // 2])
+    result = run_module("meas.loop", "tian", "--dc", "tian", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "dc_gain_db" not in result.stdout
