@@ -1,38 +1,60 @@
 .subckt ota inp inn outp outn cmc cal ib vdd vss
 
-* bias and mode
-xmb ib ib vdd vdd sg13_lv_pmos w=12.66u l=0.5u ng=2 $ 20 uA reference, 1.58 uA/um at gm/id 12
-xmt tail ib vdd vdd sg13_lv_pmos w=25.32u l=0.5u ng=4 $ 40 uA receive tail, vdsat 0.17 V leaves 0.28 V at slow_cold
-xmtb tailb ib vdd vdd sg13_lv_pmos w=379.8u l=0.5u ng=60 $ 600 uA boost tail, 15 receive tails
-xmsw tailb calb tail vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ series switch, 25 mV at 600 uA
-xmci calb cal vss vss sg13_lv_nmos w=1u l=0.13u $ mode inverter
-xmcp calb cal vdd vdd sg13_lv_pmos w=2u l=0.13u $ mode inverter
+* bias
+xmb ib ib vdd vdd sg13_lv_pmos w=12.66u l=0.5u ng=2 $ 26.5 uA reference at typ, 15.6 uA at slow_cold, gm/id 11
+xmt tail ib vdd vdd sg13_lv_pmos w=151.92u l=0.5u ng=24 $ 311 uA tail, twelve references
+xmbs vsf ib vdd vdd sg13_lv_pmos w=12.66u l=0.5u ng=2 $ one reference into the sink reference
+xmbn vcs ib vdd vdd sg13_lv_pmos w=12.66u l=0.5u ng=2 $ one reference into the nmos cascode bias stack
+xnbs vsx vsf vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ sink reference, 3.4 uA/um at gm/id 15
+xnbc vsf vcs vsx vss sg13_lv_nmos w=8u l=0.5u ng=2 $ holds xnbs at the fold voltage, as the sinks
+xnbp vpc vsf vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ 30 uA out of the pmos cascode bias stack
 
-* input pair, shared by both modes
-xm1 xn inn tail vdd sg13_lv_pmos w=174u l=0.2u ng=58 $ gm/id 16 at the 320 uA boost, 1.85 uA/um, gm/id 24 at 20 uA in receive
-xm2 xp inp tail vdd sg13_lv_pmos w=174u l=0.2u ng=58 $ matches xm1
+* cascode bias stacks
+xncb vcs vcs vcx vss sg13_lv_nmos w=16u l=0.5u ng=4 $ cascode density, 1.7 uA/um at gm/id 18
+xncs vcx vcs vss vss sg13_lv_nmos w=1u l=0.7u $ in triode, fold nodes at 0.28 V at typ and 0.20 V at slow_cold
+xpcb vpc vpc vpx vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ cascode density, 2 uA/um at gm/id 13
+xpcs vpx vpc vdd vdd sg13_lv_pmos w=2u l=0.6u $ in triode, 0.32 V under the load sources
 
-* first-stage loads, one slice in receive and sixteen in calibration
-xm3 xn cm vss vss sg13_lv_nmos w=2u l=0.5u $ 20 uA at gm/id 10, 9.8 uA/um
-xm4 xp cm vss vss sg13_lv_nmos w=2u l=0.5u $ matches xm3
-xm3b xn cm sn vss sg13_lv_nmos w=30u l=0.5u ng=15 $ fifteen more slices
-xm4b xp cm sp vss sg13_lv_nmos w=30u l=0.5u ng=15 $ matches xm3b
-xm3s sn cal vss vss sg13_lv_nmos w=30u l=0.13u ng=6 $ load switch, 5 mV at 300 uA at slow_cold
-xm4s sp cal vss vss sg13_lv_nmos w=30u l=0.13u ng=6 $ matches xm3s
+* input pair
+xm1 fn inn tail vdd sg13_lv_pmos w=90u l=0.3u ng=18 $ 156 uA at gm/id 14, 1.7 uA/um
+xm2 fp inp tail vdd sg13_lv_pmos w=90u l=0.3u ng=18 $ matches xm1
 
-* first-stage common mode
-xrcp xp cm vss rppd w=0.5u l=190u $ 100 kohm, first-stage common mode at the load gate voltage
-xrcn xn cm vss rppd w=0.5u l=190u $ matches xrcp
+* fold sinks, a fixed part and a part set by the local common-mode loop
+xm3 fn vsf vss vss sg13_lv_nmos w=32u l=0.5u ng=8 $ 114 uA, four sink references
+xm4 fp vsf vss vss sg13_lv_nmos w=32u l=0.5u ng=8 $ matches xm3
+xm3k fn vnd vss vss sg13_lv_nmos w=12u l=0.5u ng=6 $ 93 uA, three times xnd
+xm4k fp vnd vss vss sg13_lv_nmos w=12u l=0.5u ng=6 $ matches xm3k
+
+* cascodes and loads
+xm3c xn vcs fn vss sg13_lv_nmos w=32u l=0.5u ng=8 $ 51 uA at gm/id 19
+xm4c xp vcs fp vss sg13_lv_nmos w=32u l=0.5u ng=8 $ matches xm3c
+xm9c xn vpc ln vdd sg13_lv_pmos w=30u l=0.3u ng=6 $ 51 uA at gm/id 14
+xm10c xp vpc lp vdd sg13_lv_pmos w=30u l=0.3u ng=6 $ matches xm9c
+xm9 ln ib vdd vdd sg13_lv_pmos w=25.32u l=0.5u ng=4 $ 51 uA, two references
+xm10 lp ib vdd vdd sg13_lv_pmos w=25.32u l=0.5u ng=4 $ matches xm9
+
+* local common-mode loop, sensed at the second-stage gates
+* with this loop open the rest is unstable through the tail's output conductance, so its return ratio starts at -180 deg
+xmsa sd xp vss vss sg13_lv_nmos w=1u l=0.5u $ 14 uA at the second stage's density, sets its current
+xmsb sd xn vss vss sg13_lv_nmos w=1u l=0.5u $ matches xmsa
+xmsd sd sd vdd vdd sg13_lv_pmos w=6u l=0.2u $ 28 uA, short for a fast mirror
+xmsm vnd sd vdd vdd sg13_lv_pmos w=6u l=0.2u $ mirrors xmsd
+xnd vnx vnd vss vss sg13_lv_nmos w=4u l=0.5u ng=2 $ 30 uA at gm/id 11
+xndc vnd vcs vnx vss sg13_lv_nmos w=8u l=0.5u ng=2 $ holds xnd at the fold voltage
 
 * second stage
-xm5 outp xp vss vss sg13_lv_nmos w=40u l=0.5u ng=20 $ 400 uA, twenty receive loads
+xm5 outp xp vss vss sg13_lv_nmos w=40u l=0.5u ng=20 $ 580 uA at gm/id 8.5, forty sense devices
 xm6 outn xn vss vss sg13_lv_nmos w=40u l=0.5u ng=20 $ matches xm5
-xm7 outp cmc vdd vdd sg13_lv_pmos w=230u l=0.5u ng=10 $ 400 uA plus 130 uA level shift, gm/id 10
+xm7 outp cmc vdd vdd sg13_lv_pmos w=230u l=0.5u ng=10 $ 580 uA plus 120 uA level shift, gm/id 9
 xm8 outn cmc vdd vdd sg13_lv_pmos w=230u l=0.5u ng=10 $ matches xm7
 
-* miller compensation
-xccp outp zp cap_cmim w=25.8u l=25.8u $ 1 pF, gm1/cc near 140 MHz in receive and 800 MHz in calibration
-xccn outn zn cap_cmim w=25.8u l=25.8u $ matches xccp
-xrzp zp xp vss rppd w=2u l=10u $ 1.3 kohm, left-half-plane zero near the output pole
-xrzn zn xn vss rppd w=2u l=10u $ matches xrzp
+* cascode compensation, switched part open in calibration
+xccp outp fp cap_cmim w=14.6u l=14.6u $ 0.32 pF, 960 MHz gbw in calibration at typ, 720 MHz at the slow corners
+xccn outn fn cap_cmim w=14.6u l=14.6u $ matches xccp
+xcsp outp sp cap_cmim w=40u l=40u $ 2.4 pF, 124 MHz gbw in receive at typ
+xcsn outn sn cap_cmim w=40u l=40u $ matches xcsp
+xswp sp calb fp vss sg13_lv_nmos w=10u l=0.13u ng=2 $ at the fold node, 136 ohm at slow_cold
+xswn sn calb fn vss sg13_lv_nmos w=10u l=0.13u ng=2 $ matches xswp
+xmci calb cal vss vss sg13_lv_nmos w=1u l=0.13u $ mode inverter
+xmcp calb cal vdd vdd sg13_lv_pmos w=2u l=0.13u $ mode inverter
 .ends ota
