@@ -51,7 +51,7 @@ xm8 outn cmc vdd vdd sg13_lv_pmos w=230u l=0.5u ng=10 $ matches xm7
 * cascode compensation, switched part open in calibration
 xccp outp fp cap_cmim w=13.9u l=13.9u $ 0.29 pF, 1.05 GHz gbw in calibration at typ, 790 MHz at the slow corners
 xccn outn fn cap_cmim w=13.9u l=13.9u $ matches xccp
-xcsp outp sp cap_cmim w=40u l=40u $ 2.4 pF, 124 MHz gbw in receive at typ
+xcsp outp sp cap_cmim w=40u l=40u $ 2.4 pF, 125 MHz gbw in receive at typ, 94 to 165 MHz over corners
 xcsn outn sn cap_cmim w=40u l=40u $ matches xcsp
 xswp sp calb fp vss sg13_lv_nmos w=10u l=0.13u ng=2 $ at the fold node, 136 ohm at slow_cold
 xswn sn calb fn vss sg13_lv_nmos w=10u l=0.13u ng=2 $ matches xswp
