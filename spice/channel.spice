@@ -8,7 +8,7 @@ xrf rfp rfn rfqp rfqn rf_cap
 xlop lop lo1 vdd vss lo_buf
 xlon lon lo2 vdd vss lo_buf
 xmix rfqp rfqn lo1 lo2 vgp vgn vss mixer_quad
-xtia vgp vgn outp outn otap otan cmco cmci cal vicm ibo ibc ils vdd vss tia
+xtia vgp vgn outp outn otap otan cmco cmci cal done vicm ibo ibc ils vdd vss tia
 xdac vgp vgn sign m5 m4 m3 m2 m1 m0 done idn idp vdd vss idac
 xcmp outp outn strobe cmp cmpb vdd vss strongarm
 xbias vicm ibo ibc ils idn idp srvo srvi vdd vss bias

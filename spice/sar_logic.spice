@@ -19,10 +19,10 @@ abridge_out [done_d cal_d strobe_en_d sign_d m5_d m4_d m3_d m2_d m1_d m0_d]
 .model sar_logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 
 * output buffers
-xbuf_done done done_a vdd vss sg13g2_buf_1 ; unit cell, drives one gate of the top level
+xbuf_done done done_a vdd vss sg13g2_buf_1 ; unit cell, the catch-up switches and the half unit, near 80 fF
 xbuf_cal cal cal_a vdd vss sg13g2_buf_1 ; unit cell, calibration switch gates are small
 xbuf_strobe strobe_en strobe_en_a vdd vss sg13g2_buf_1 ; unit cell, one gate in the clock buffer
-xbuf_sign sign sign_a vdd vss sg13g2_buf_1 ; unit cell, steers the DAC polarity switches
+xbuf_sign sign sign_a vdd vss sg13g2_buf_1 ; unit cell, one inverter and two gates of the DAC sign cross-switch
 xbuf_m5 m5 m5_a vdd vss sg13g2_buf_1 ; unit cell, DAC bit switches are minimum size
 xbuf_m4 m4 m4_a vdd vss sg13g2_buf_1 ; unit cell, DAC bit switches are minimum size
 xbuf_m3 m3 m3_a vdd vss sg13g2_buf_1 ; unit cell, DAC bit switches are minimum size

@@ -1,7 +1,7 @@
-.subckt tia vgp vgn outp outn otap otan cmco cmci cal vicm ib_ota ib_cmfb ils vdd vss
+.subckt tia vgp vgn outp outn otap otan cmco cmci cal done vicm ib_ota ib_cmfb ils vdd vss
 xota vgn vgp otap otan cmci cal ib_ota vdd vss ota
 xcmfb vgp vgn vicm cmco ib_cmfb vdd vss cmfb
-xfb vgp vgn outp outn cal vdd vss tia_fb
+xfb vgp vgn outp outn cal done vdd vss tia_fb
 xls vgp vgn ils vdd vss lvl_shift
 
 * wire loads

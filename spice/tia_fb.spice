@@ -1,4 +1,4 @@
-.subckt tia_fb vgp vgn outp outn cal vdd vss
+.subckt tia_fb vgp vgn outp outn cal done vdd vss
 
 * feedback resistors
 xrfp vgp outp vss rppd w=1u l=10.24u $ 2.7 kohm, sets the transimpedance
@@ -10,15 +10,21 @@ xcfn outn cfn cap_cmim w=161u l=161u $ matches xcfp
 xswp cfp calb vgp vss sg13_lv_nmos w=75u l=0.13u ng=15 $ 75 um, under 30 ohm with the switches' overdrive
 xswn cfn calb vgn vss sg13_lv_nmos w=75u l=0.13u ng=15 $ matches xswp
 
-* open plates track the output through 1 kohm during calibration
+* open plates track the output through 1.2 kohm during calibration
 * the midpoint has its own divider, because a tie to vicm lets the output common mode drag the cmfb reference
-xtp cfp cal tkp vss sg13_lv_nmos w=5u l=0.13u $ 150 ohm at 0.25 V source
-xtn cfn cal tkn vss sg13_lv_nmos w=5u l=0.13u $ matches xtp
-xrtp tkp tkm vss rppd w=1u l=3.6u $ 1 kohm, 39 ns tracking
-xrtn tkn tkm vss rppd w=1u l=3.6u $ matches xrtp
+xtp cfp cal tkp vss sg13_lv_nmos w=20u l=0.13u ng=4 $ 50 ohm at 0.25 V source, 80 ohm at slow_cold, half the catch-up path
+xtn cfn cal tkn vss sg13_lv_nmos w=20u l=0.13u ng=4 $ matches xtp
+xrtp tkp tkm vss rppd w=1u l=4.2u $ 1.15 kohm, with xtp 47 ns tracking
+xrtn tkn tkm vss rppd w=1u l=4.2u $ matches xrtp
 xrtu vdd tkm vss rppd w=0.5u l=27.5u $ 14.3 kohm, with xrtd 0.21 vdd from 3 kohm
 xrtd tkm vss vss rppd w=0.5u l=7.3u $ 3.8 kohm, 0.3 us with c_f and xctm at start-up
 xctm tkm vss cap_cmim w=116u l=116u $ 20 pF, keeps c_f on the output common mode in calibration, pm_cm above 45 deg
+
+* catch-up bypass, on from done until cal falls
+* With xtp the path is 100 ohm, 160 ohm at slow_cold: a 4 to 6 ns time constant with C_F, four to six of
+* them in the 25 ns slot. Less draws over half the output stage's bias at done and pulls the output down.
+xbp tkp done tkm vss sg13_lv_nmos w=20u l=0.13u ng=4 $ 50 ohm, matches xtp
+xbn tkn done tkm vss sg13_lv_nmos w=20u l=0.13u ng=4 $ matches xbp
 
 * calibration bandwidth
 xcf2p outp vgp cap_cmim w=25.8u l=25.8u $ 1 pF, r_f c_f2 of 2.7 ns
