@@ -14,6 +14,9 @@ calibrate: tune_null with the sar in d_cosim, lo running, rf terminated
 .param tstop=660n
 .csparam tstop={tstop}
 
+* reltol 5e-3 halves the time points; against a reltol 1e-4 run the residual moved by under 0.5 mv
+.option reltol=5e-3
+
 vdd vdd 0 {vdd}
 
 .include include/lo_run.sp

@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn cmc cal ib vdd vss
+.subckt ota inp inn outp outn cmc cal done ib vdd vss
 
 * bias
 xmb ib ib vdd vdd sg13_lv_pmos w=12.66u l=0.5u ng=2 $ 26.5 uA reference at typ, 15.6 uA at slow_cold, gm/id 11
@@ -55,6 +55,13 @@ xcsp outp sp cap_cmim w=40u l=40u $ 2.4 pF, 125 MHz gbw in receive at typ, 94 to
 xcsn outn sn cap_cmim w=40u l=40u $ matches xcsp
 xswp sp calb fp vss sg13_lv_nmos w=10u l=0.13u ng=2 $ at the fold node, 136 ohm at slow_cold
 xswn sn calb fn vss sg13_lv_nmos w=10u l=0.13u ng=2 $ matches xswp
+* the open plates float through the search and follow the output, so in the catch-up slot they are
+* reset to the fold voltage, which the sink reference's cascode source copies. otherwise reconnection
+* dumps 2.4 pF times the search's output change into the fold nodes
+xhsp sp done hp vss sg13_lv_nmos w=2u l=0.13u $ 6 ns with the plate, four of them in the slot
+xhcp hp cal vsx vss sg13_lv_nmos w=2u l=0.13u $ series, off in receive
+xhsn sn done hn vss sg13_lv_nmos w=2u l=0.13u $ matches xhsp
+xhcn hn cal vsx vss sg13_lv_nmos w=2u l=0.13u $ matches xhcp
 xmci calb cal vss vss sg13_lv_nmos w=1u l=0.13u $ mode inverter
 xmcp calb cal vdd vdd sg13_lv_pmos w=2u l=0.13u $ mode inverter
 .ends ota
