@@ -55,13 +55,11 @@ xcsp outp sp cap_cmim w=40u l=40u $ 2.4 pF, 125 MHz gbw in receive at typ, 94 to
 xcsn outn sn cap_cmim w=40u l=40u $ matches xcsp
 xswp sp calb fp vss sg13_lv_nmos w=10u l=0.13u ng=2 $ at the fold node, 136 ohm at slow_cold
 xswn sn calb fn vss sg13_lv_nmos w=10u l=0.13u ng=2 $ matches xswp
-* the open plates float through the search and follow the output, so in the catch-up slot they are
-* reset to the fold voltage, which the sink reference's cascode source copies. otherwise reconnection
-* dumps 2.4 pF times the search's output change into the fold nodes
-xhsp sp done hp vss sg13_lv_nmos w=2u l=0.13u $ 6 ns with the plate, four of them in the slot
-xhcp hp cal vsx vss sg13_lv_nmos w=2u l=0.13u $ series, off in receive
-xhsn sn done hn vss sg13_lv_nmos w=2u l=0.13u $ matches xhsp
-xhcn hn cal vsx vss sg13_lv_nmos w=2u l=0.13u $ matches xhcp
+* the open plates float through the search, so in the catch-up slot they are shorted together.
+* their common mode has held the fold voltage since the last receive, and the short leaves each
+* plate near its fold node, so reconnection does not pull the search's output change through the pair
+xhp sp done hm vss sg13_lv_nmos w=2u l=0.13u $ 6 ns with the plates, four of them in the slot
+xhn hm cal sn vss sg13_lv_nmos w=2u l=0.13u $ series, off in receive, where it would short the fold nodes
 xmci calb cal vss vss sg13_lv_nmos w=1u l=0.13u $ mode inverter
 xmcp calb cal vdd vdd sg13_lv_pmos w=2u l=0.13u $ mode inverter
 .ends ota
