@@ -10,12 +10,12 @@ xcfn outn cfn cap_cmim w=161u l=161u $ matches xcfp
 xswp cfp calb vgp vss sg13_lv_nmos w=75u l=0.13u ng=15 $ 75 um, under 30 ohm with the switches' overdrive
 xswn cfn calb vgn vss sg13_lv_nmos w=75u l=0.13u ng=15 $ matches xswp
 
-* open plates track the output through 1.2 kohm during calibration
+* open plates track the output through 2.3 kohm during calibration
 * the midpoint has its own divider, because a tie to vicm lets the output common mode drag the cmfb reference
 xtp cfp cal tkp vss sg13_lv_nmos w=20u l=0.13u ng=4 $ 50 ohm at 0.25 V source, 80 ohm at slow_cold, half the catch-up path
 xtn cfn cal tkn vss sg13_lv_nmos w=20u l=0.13u ng=4 $ matches xtp
-xrtp tkp tkm vss rppd w=1u l=4.2u $ 1.15 kohm, with xtp 47 ns tracking
-xrtn tkn tkm vss rppd w=1u l=4.2u $ matches xrtp
+xrtp tkp tkm vss rppd w=1u l=8.4u $ 2.3 kohm, 90 ns with c_f, half the trial tail of 1.15 kohm; the catch-up slot takes the lag
+xrtn tkn tkm vss rppd w=1u l=8.4u $ matches xrtp
 xrtu vdd tkm vss rppd w=0.5u l=27.5u $ 14.3 kohm, with xrtd 0.21 vdd from 3 kohm
 xrtd tkm vss vss rppd w=0.5u l=7.3u $ 3.8 kohm, 0.3 us with c_f and xctm at start-up
 xctm tkm vss cap_cmim w=116u l=116u $ 20 pF, keeps c_f on the output common mode in calibration, pm_cm above 45 deg
