@@ -3,7 +3,7 @@ CORNER ?= typ
 BENCHES := gain hd3 noise startup loop modes
 RFAMP := 0.0935,0.035,-0.035,-0.0935
 CROSSED := ss_hv_cold,ff_lv_hot,ss_bcs,ff_wcs
-CROSSED_BENCHES := loop startup modes gain hd3
+CROSSED_BENCHES := loop startup modes step hd3
 JOBS ?= $(shell nproc)
 
 .PHONY: benches rfamp crossed $(addprefix bench-,$(BENCHES))
