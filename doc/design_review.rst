@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who worked concrete cases by hand. A second set of cases came later from reading the plan against the specification. This table keeps each finding with its failing case, its severity, what was done, and the run that covers it. Figures are from the schematic. A run named "calibrate" is the calibrate bench through ``signoff``; "loop" is the loop bench.
+The plan was reviewed before design by readers who worked concrete cases by hand. A second set of cases came later from reading the plan against the specification, and a second review, R11 to R21, followed the first channel on transistors. This table keeps each finding with its failing case, its severity, what was done, and the run that covers it. Figures are from the schematic. A run named "calibrate" is the calibrate bench through ``signoff``; "loop" is the loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -15,37 +15,37 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R1
      - With the LO running, each virtual ground sees about 130 ohm, so the noise gain is about 21 and a 150 MHz OTA gives a 21 ns step time constant. A +250 mV offset keeps the MSB wrongly.
      - serious
-     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.9 to 6.2 ns over corners), the OTA's first stage is boosted eightfold in calibration, C_F2 is 1 pF. The step time constant with the LO running is 5.1 to 8.2 ns over corners. The rfamp rows at typ end within 2 mV.
-     - calibrate at every corner and in 10 samples, the rfamp rows at typ (untrimmed -402, -151, +151 and +402 mV) and at slow_cold, tau_ns printed by calibrate. model_yield is not built yet.
+     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.9 to 6.2 ns over corners), C_F2 is 1 pF, and in calibration the OTA drops the switched part of its compensation, for a calibration GBW of 0.79 to 1.38 GHz over the corners (scratch AC deck). The step time constant with the LO running is {TAU} over corners (calibrate).
+     - calibrate at every corner and in 10 samples, the boundary rows cal_msb_pos and cal_msb_neg, trial_error at every corner, and ``make rfamp`` outside CI. model_yield is not built yet.
    * - R2
      - A C_F switch at the output plate cannot close at slow_cold.
      - serious
-     - A 75 um NMOS switch at the virtual-ground plate. The open plate does not float: see case 1. HD3 is -81.5 to -63.5 dBc and pm_rx 75.7 deg or more over corners.
+     - A 75 um NMOS switch at the virtual-ground plate. The open plate tracks the output (case 1). HD3 is {HD3} and pm_rx {PMRX} over corners.
      - hd3 at every corner (schematic), loop at every corner, calibrate's settled and residual figures.
    * - R3
      - pm_cal near 37 to 44 deg with C_F2 of 1 pF at 150 MHz of GBW.
      - serious
-     - The calibration GBW is raised instead, and a 1.3 kohm Miller resistor puts its zero near the output pole. pm_cal is 88 to 95 deg over corners.
+     - The calibration GBW is raised instead. With cascode compensation at the fold nodes, pm_cal is {PMCAL} over corners.
      - loop, pm_cal at every corner.
    * - R4
      - CI over 120 minutes on two cores.
      - serious
-     - Still open for two cores. The calibrate deck was made about three times faster (default integration, a breakpoint-free LO) and shortened to 700 ns, but a time point still costs about 6 ms with some 300 MOS devices. One calibrate run at slow_cold took 22 minutes on one thread. The whole CI run took 51 to 61 minutes on this 8-core machine, 356 to 414 CPU-minutes in all, dominated by 20 calibrate runs and 4 gain runs. On two cores that is about 180 to 210 minutes, over the 120-minute limit.
-     - the CI run time at each landing.
+     - Still open for two cores. A calibrate run at slow_cold fell from 31.7 to {SIDE} CPU-minutes, measured side by side on this machine (see R20). The whole CI run took {CIWALL} minutes on 8 cores, {CICPU} CPU-minutes, about {CI2} minutes on two cores.
+     - the CPU total that every CI run prints.
    * - R5
      - Corner runs never exercise the search.
      - serious
-     - The calibrate bench takes ``rfamp``, a tone at the LO frequency standing for self-mixing. With the LO running, 93.5 mV of it gives about 397 mV of untrimmed offset at typ.
-     - the project rows cal_rf_m400, cal_rf_m150, cal_rf_p150, cal_rf_p400, cal_rf_slow_neg and cal_rf_slow_pos.
+     - The calibrate bench takes ``rfamp``, a tone at the LO frequency standing for self-mixing, and ``rfphase``, its phase. The boundary rows put the untrimmed offset at about 0.9 of the MSB step (R14). The cases near -400, -150, +150 and +400 mV at typ run in ``make rfamp``, outside CI (results in "Self-mixing cases").
+     - the project rows cal_msb_pos and cal_msb_neg, and ``make rfamp``.
    * - R6
      - Constant-gm currents move the DAC step and the output common mode.
      - minor
-     - A V-to-I servo forces 0.2925 vdd across four R_F units; the DAC and level-shift currents are mirrored from it. Its DC loop gain is only about 10, so the reference current is about 4 % low.
-     - loop, pm_ref (92 to 96 deg over corners).
+     - A V-to-I servo forces 0.2925 vdd across four R_F units, and the DAC and level-shift currents are mirrored from it. Its DC loop gain is only about 10 (19.7 dB at slow_cold), so its error moves with the corner, and the MSB step runs from 276 mV at slow_cold to 386 mV at fast_cold, over the 370 mV row (failure note "MSB step over the corners").
+     - loop, pm_ref; step, msb_step (pending at fast_cold).
    * - R7
      - Supply budget low.
      - minor
-     - 3.84 mA at typ after calibration, LO buffers included.
+     - {IDD} mA at typ after calibration, LO buffers included.
      - calibrate, idd.
    * - R8
      - Latch pair sized with the per-device coefficient.
@@ -60,25 +60,80 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R10
      - Residual budget left 0.7 mV at slow_hot.
      - minor
-     - A standing half unit. It is enabled only after the search, because a half unit present during the trials moves every threshold with it and leaves 0 to 1 LSB of one polarity.
+     - A standing half unit, switched on with the final code at ``done`` (R19). It is off during the trials, because a half unit present then moves every threshold with it and leaves 0 to 1 LSB of one polarity.
      - calibrate at every corner and sample.
    * - case 1
      - The open C_F plate holds the untrimmed offset through the search, and at reconnection the output steps back and decays with R_F C_F, so 25 mV is reached only 740 to 810 ns after release.
      - serious
-     - Fixed. During calibration the open plates are tied through 1 kohm each to a midpoint with its own divider, so C_F follows the output. The reset is released just after a delayed clock edge, and the offset 500 ns after release is a row of its own: -16.0 to -12.8 mV over corners, -14.3 to 12.7 mV over the samples.
-     - calibrate, row settled at every corner.
+     - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 100 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: {SETTLED} over corners, {SETTLEDS} over the samples.
+     - calibrate, row settled at every corner and in 10 samples.
    * - case 2
      - The offset is trimmed at one OTA current and used at another.
      - serious
-     - Still open, and confirmed. The input pair is shared by both modes, but receive uses one first-stage load slice and calibration sixteen, so the single slice's mismatch is barely trimmed. In the 10 samples the offset 500 ns after release is within 14.3 mV, but it then drifts with R_F C_F to the receive-mode value, up to 42.4 mV at 700 ns. A larger receive load slice, or equal load devices in both modes, is the next fix.
-     - calibrate in 10 mismatch samples (offset_mismatch, pending).
+     - Fixed, see R11.
+     - offset_mismatch, mode_shift.
    * - case 3
      - R_F C_F2 plus noise gain over 2 pi GBW was 10 to 14 ns, against 9 ns.
      - serious
-     - Partly fixed. C_F2 is 1 pF (2.7 ns) and the calibration GBW is about 800 MHz with the LO held. The step time constant with the LO running is 6.5 ns at typ but 8.2 ns at slow_cold, over the 7.8 ns of the case. The boundary case is not exercised yet: the conversion phase moves across corners, so the slow_cold rfamp rows give only about 37 mV untrimmed, not the 245 mV of the channel's real MSB weight.
-     - calibrate, tau_ns at every corner, rows cal_rf_slow_neg and cal_rf_slow_pos; the boundary case is on the pending list.
+     - Fixed with the calibration GBW of R17. The step time constant with the LO running is {TAU} (calibrate), and the MSB trial is within {TRIAL} of its settled level at the strobe (step).
+     - calibrate, tau_ns; step, trial_error at every corner.
    * - DAC step
      - With the LO running the DAC step is 7.7 mV instead of 10 mV, and each trial has a slow tail of about 8 %.
      - serious
-     - Still open. The OTA's DC gain is about 43 dB, so the loop gain with the LO running is about 7. The OTA needs more than 60 dB.
-     - calibrate, before and after trim in the rfamp rows.
+     - Fixed by the OTA gain of R13. The MSB step is 331 mV at typ.
+     - step, msb_step.
+   * - R11
+     - The trim was found at one OTA current and used at another: 42.4 mV in sample 4.
+     - serious
+     - The folded-cascode OTA runs the same currents in both modes. Only the switched part of its compensation capacitance and the C_F path change with ``cal``. The output shift between the modes at a fixed code is under 0.001 mV in the 10 samples, and the residual after trim is {MISM} over the samples.
+     - offset_mismatch; mode_shift in 10 samples (modes bench).
+   * - R12
+     - The residual was read before the output had settled.
+     - serious
+     - ``meas.calibrate`` fails when the LO-period average of the output moves by more than 1 mV over the last R_F C_F (105 ns) of the run. The run ends at 660 ns.
+     - a measurement test with a drifting record; every calibrate row.
+   * - R13
+     - The OTA's loaded DC gain was 43 dB.
+     - serious
+     - Folded-cascode first stage with cascoded loads and a local common-mode loop that senses with MOS gates. The loaded DC gain is {DCG} over corners. At the crossing ff, 1.08 V, 85 C it is 57.8 dB ("Crossed corners").
+     - dc_gain at every corner (loop); step.
+   * - R14
+     - The corner runs did not reach the MSB boundary.
+     - serious
+     - Two rows at slow_cold set a tone at the corner's conversion phase (4.3 deg from a cosine in the gain bench) for an untrimmed offset of about 0.9 of the 276 mV MSB step. They read +246.8 and -247.3 mV before trim, end at codes -28 and +28, and leave +1.85 and -1.86 mV.
+     - cal_msb_pos and cal_msb_neg.
+   * - R15
+     - The code passed through the opposite polarity for about 100 ps.
+     - serious
+     - The logic registers the sign on the delayed edge that releases the synchroniser, at code 0, one edge before the MSB trial. The calibrate runs read 0 ns at the opposite polarity.
+     - code_polarity at every corner and sample; ``meas.calibrate`` tests with a 100 ps glitch.
+   * - R16
+     - A switch in the Miller branch cannot close at slow_cold.
+     - serious
+     - The switched capacitors return to the fold nodes, the NMOS cascodes' sources, near 0.2 V at slow_cold, where a 10 um switch is 136 ohm. Their open plates float in calibration and are shorted together in the catch-up slot (failure note "Open compensation plates at reconnection").
+     - loop at slow_cold, pm_rx; the planted fault that drives the switches with the wrong polarity.
+   * - R17
+     - 500 MHz of calibration GBW leaves the MSB trial 6 to 10 mV short.
+     - serious
+     - Calibration GBW of 0.79 GHz at the slow corners, 1.05 GHz at typ and 1.38 GHz at fast_cold (scratch AC deck), pm_cal {PMCAL}.
+     - step, trial_error; loop, pm_cal; the boundary rows.
+   * - R18
+     - No single tracking resistor meets both the trial error and the 500 ns row.
+     - serious
+     - On the last decision ``done`` rises and ``cal`` falls on the next falling edge of the delayed clock, 24.5 ns later. In that slot C_F tracks through about 100 ohm (160 ohm at slow_cold). The tracking resistor during the search is 2.3 kohm.
+     - settled at every corner and in 10 samples; catchup; step.
+   * - R19
+     - The standing half unit settled with R_F C_F.
+     - serious
+     - The half unit switches on with ``done``, in the catch-up slot, so it settles on the fast loop.
+     - settled and the drift rule.
+   * - R20
+     - The calibrate runs alone fill CI.
+     - serious
+     - One sign cross-switch in the DAC (158 to 65 MOS), reset released at 17 ns and the run ending at 660 ns, and ``reltol=5e-3``, checked against a ``reltol=1e-4`` reference within 0.001 mV. Side by side at slow_cold on this machine, a calibrate run costs {SIDE} CPU-minutes against 31.7 for the first cut. The typical ``rfamp`` cases run in ``make rfamp``.
+     - the CPU total that CI prints; README.
+   * - R21
+     - A negative miss passed the offset rows.
+     - serious
+     - The locked offset rows carry min -25 mV. ``settled_mv`` and ``trial_error_mv`` are printed as magnitudes with their signs in ``settled_sign`` and ``trial_error_sign``, and their rows give min 0, so neither is in ``as_printed``. The boundary rows bound ``residual_mv`` from both sides.
+     - the lock; measurement tests; the rows.

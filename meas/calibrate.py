@@ -1,4 +1,3 @@
-import os
 import sys
 
 import numpy as np
@@ -170,7 +169,7 @@ def plot_png(path, plot, marks, period):
 def main(argv=None):
     parser = cli.parser("meas.calibrate", "offset, calibration time, supply current and code of a calibrate run")
     parser.add_argument("--lo-hz", type=float, default=cli.LO_HZ)
-    parser.add_argument("--vdd", type=float, help="supply when v(vdd) is not saved (default $SIGNOFF_VDD)")
+    cli.add_vdd(parser)
     parser.add_argument("--file", default="calibrate.raw")
     parser.add_argument("--png", help="write a PNG of the transient")
     parser.add_argument("--drift-ns", type=float, default=DRIFT_WINDOW * 1e9,
@@ -178,9 +177,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     def measure():
-        vdd = args.vdd
-        if vdd is None and os.environ.get("SIGNOFF_VDD"):
-            vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd = cli.vdd(args)
         plot = raw.load(cli.folder(args) / args.file)
         figures, remarks, marks = measure_run(plot, args.lo_hz, vdd, args.drift_ns * 1e-9)
         if args.png:

@@ -16,6 +16,17 @@ def parser(program, description):
     return result
 
 
+def add_vdd(parser):
+    parser.add_argument("--vdd", type=float, help="supply when v(vdd) is not saved (default $SIGNOFF_VDD)")
+
+
+def vdd(args):
+    if args.vdd is not None:
+        return args.vdd
+    value = os.environ.get("SIGNOFF_VDD")
+    return float(value) if value else None
+
+
 def folder(args):
     name = args.dir or os.environ.get("SIGNOFF_DIR")
     if not name:

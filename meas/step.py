@@ -1,4 +1,3 @@
-import os
 import sys
 
 import numpy as np
@@ -57,7 +56,7 @@ def measure_step(plot, lo_hz, vdd=None, strobe=STROBE_AFTER, settled=SETTLED_AFT
 def main(argv=None):
     parser = cli.parser("meas.step", "MSB step of the trim DAC in each sign and its error at the strobe")
     parser.add_argument("--lo-hz", type=float, default=cli.LO_HZ)
-    parser.add_argument("--vdd", type=float, help="supply when v(vdd) is not saved (default $SIGNOFF_VDD)")
+    cli.add_vdd(parser)
     parser.add_argument("--files", nargs=2, default=FILES, help="the two step records, one for each sign")
     parser.add_argument("--strobe-ns", type=float, default=STROBE_AFTER * 1e9,
                         help="strobe instant after the step (default 40)")
@@ -66,9 +65,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     def measure():
-        vdd = args.vdd
-        if vdd is None and os.environ.get("SIGNOFF_VDD"):
-            vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd = cli.vdd(args)
         folder = cli.folder(args)
         steps = [measure_step(raw.load(folder / name), args.lo_hz, vdd, args.strobe_ns * 1e-9, args.settled_ns * 1e-9)
                  for name in args.files]
