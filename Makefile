@@ -18,8 +18,8 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 calibrate: all
-	signoff sim $(CONFIG) calibrate --corner typ --samples 0 --at rfamp=0 | tee $(BUILD)/calibrate_typ.log
-	$(PYTHON) -m meas.calibrate --dir $(BUILD)/signoff/tune_null.sim.calibrate/spec/calibrate/typ_rfamp_0.0 --png $(BUILD)/calibrate_typ.png
+	signoff sim $(CONFIG) calibrate --corner typ --samples 0 --at rfamp=0 --at rfphase=0 | tee $(BUILD)/calibrate_typ.log
+	$(PYTHON) -m meas.calibrate --dir $(BUILD)/signoff/tune_null.sim.calibrate/spec/calibrate/typ_rfamp_0.0_rfphase_0.0 --png $(BUILD)/calibrate_typ.png
 
 signoff: all
 	signoff run $(CONFIG)
