@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who worked concrete cases by hand. A second set of cases came later from reading the plan against the specification, and a second review, R11 to R21, followed the first channel on transistors. This table keeps each finding with its failing case, its severity, what was done, and the run that covers it. Figures are from the schematic. A run named "calibrate" is the calibrate bench through ``signoff``; "loop" is the loop bench.
+The plan was reviewed before design by readers who worked concrete cases by hand. A second set of cases came later from reading the plan against the specification, and a second review, R11 to R21, followed the first channel on transistors. This table keeps each finding with its failing case, its severity, what was done, and the run that covers it. Figures are from the schematic and, unless a row names another run, from the CI run of this revision. A run named "calibrate" is the calibrate bench through ``signoff``; "loop" is the loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -15,22 +15,22 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R1
      - With the LO running, each virtual ground sees about 130 ohm, so the noise gain is about 21 and a 150 MHz OTA gives a 21 ns step time constant. A +250 mV offset keeps the MSB wrongly.
      - serious
-     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.9 to 6.2 ns over corners), C_F2 is 1 pF, and in calibration the OTA drops the switched part of its compensation, for a calibration GBW of 0.79 to 1.38 GHz over the corners (scratch AC deck). The step time constant with the LO running is {TAU} over corners (calibrate).
+     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.9 to 6.2 ns over corners), C_F2 is 1 pF, and in calibration the OTA drops the switched part of its compensation, for a calibration GBW of 0.79 to 1.38 GHz over the corners (scratch AC deck). The step time constant with the LO running is 4.42 to 6.97 ns over corners (calibrate).
      - calibrate at every corner and in 10 samples, the boundary rows cal_msb_pos and cal_msb_neg, trial_error at every corner, and ``make rfamp`` outside CI. model_yield is not built yet.
    * - R2
      - A C_F switch at the output plate cannot close at slow_cold.
      - serious
-     - A 75 um NMOS switch at the virtual-ground plate. The open plate tracks the output (case 1). HD3 is {HD3} and pm_rx {PMRX} over corners.
+     - A 75 um NMOS switch at the virtual-ground plate. The open plate tracks the output (case 1). HD3 is -91.4 to -83.0 dBc and pm_rx 72.9 to 85.7 deg over corners.
      - hd3 at every corner (schematic), loop at every corner, calibrate's settled and residual figures.
    * - R3
      - pm_cal near 37 to 44 deg with C_F2 of 1 pF at 150 MHz of GBW.
      - serious
-     - The calibration GBW is raised instead. With cascode compensation at the fold nodes, pm_cal is {PMCAL} over corners.
+     - The calibration GBW is raised instead. With cascode compensation at the fold nodes, pm_cal is 53.3 to 59.0 deg over corners.
      - loop, pm_cal at every corner.
    * - R4
      - CI over 120 minutes on two cores.
      - serious
-     - Still open for two cores. A calibrate run at slow_cold fell from 31.7 to {SIDE} CPU-minutes, measured side by side on this machine (see R20). The whole CI run took {CIWALL} minutes on 8 cores, {CICPU} CPU-minutes, about {CI2} minutes on two cores.
+     - Still open for two cores. A calibrate run at slow_cold fell from 31.7 to 10.5 CPU-minutes, measured side by side on this machine (see R20). The whole CI run took {CIWALL} minutes on 8 cores, {CICPU} CPU-minutes, about {CI2} minutes on two cores.
      - the CPU total that every CI run prints.
    * - R5
      - Corner runs never exercise the search.
@@ -45,7 +45,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R7
      - Supply budget low.
      - minor
-     - {IDD} mA at typ after calibration, LO buffers included.
+     - 4.38 mA at typ after calibration, LO buffers included.
      - calibrate, idd.
    * - R8
      - Latch pair sized with the per-device coefficient.
@@ -65,7 +65,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - case 1
      - The open C_F plate holds the untrimmed offset through the search, and at reconnection the output steps back and decays with R_F C_F, so 25 mV is reached only 740 to 810 ns after release.
      - serious
-     - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 100 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: {SETTLED} over corners, {SETTLEDS} over the samples.
+     - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 100 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: 4.29 to 5.51 mV over corners, 0.22 to 8.68 mV in magnitude over the samples.
      - calibrate, row settled at every corner and in 10 samples.
    * - case 2
      - The offset is trimmed at one OTA current and used at another.
@@ -75,7 +75,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - case 3
      - R_F C_F2 plus noise gain over 2 pi GBW was 10 to 14 ns, against 9 ns.
      - serious
-     - Fixed with the calibration GBW of R17. The step time constant with the LO running is {TAU} (calibrate), and the MSB trial is within {TRIAL} of its settled level at the strobe (step).
+     - Fixed with the calibration GBW of R17. The step time constant with the LO running is 4.42 to 6.97 ns (calibrate), and the MSB trial is within 2.17 mV at worst of its settled level at the strobe (step).
      - calibrate, tau_ns; step, trial_error at every corner.
    * - DAC step
      - With the LO running the DAC step is 7.7 mV instead of 10 mV, and each trial has a slow tail of about 8 %.
@@ -85,7 +85,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R11
      - The trim was found at one OTA current and used at another: 42.4 mV in sample 4.
      - serious
-     - The folded-cascode OTA runs the same currents in both modes. Only the switched part of its compensation capacitance and the C_F path change with ``cal``. The output shift between the modes at a fixed code is under 0.001 mV in the 10 samples, and the residual after trim is {MISM} over the samples.
+     - The folded-cascode OTA runs the same currents in both modes. Only the switched part of its compensation capacitance and the C_F path change with ``cal``. The output shift between the modes at a fixed code is under 0.001 mV in the 10 samples, and the residual after trim is -1.94 to 9.03 mV over the samples.
      - offset_mismatch; mode_shift in 10 samples (modes bench).
    * - R12
      - The residual was read before the output had settled.
@@ -95,7 +95,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R13
      - The OTA's loaded DC gain was 43 dB.
      - serious
-     - Folded-cascode first stage with cascoded loads and a local common-mode loop that senses with MOS gates. The loaded DC gain is {DCG} over corners. At the crossing ff, 1.08 V, 85 C it is 57.8 dB ("Crossed corners").
+     - Folded-cascode first stage with cascoded loads and a local common-mode loop that senses with MOS gates. The loaded DC gain is 66.0 to 76.0 dB over corners. At the crossing ff, 1.08 V, 85 C it is 57.8 dB ("Crossed corners").
      - dc_gain at every corner (loop); step.
    * - R14
      - The corner runs did not reach the MSB boundary.
@@ -115,7 +115,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R17
      - 500 MHz of calibration GBW leaves the MSB trial 6 to 10 mV short.
      - serious
-     - Calibration GBW of 0.79 GHz at the slow corners, 1.05 GHz at typ and 1.38 GHz at fast_cold (scratch AC deck), pm_cal {PMCAL}.
+     - Calibration GBW of 0.79 GHz at the slow corners, 1.05 GHz at typ and 1.38 GHz at fast_cold (scratch AC deck), pm_cal 53.3 to 59.0 deg.
      - step, trial_error; loop, pm_cal; the boundary rows.
    * - R18
      - No single tracking resistor meets both the trial error and the 500 ns row.
@@ -130,7 +130,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R20
      - The calibrate runs alone fill CI.
      - serious
-     - One sign cross-switch in the DAC (158 to 65 MOS), reset released at 17 ns and the run ending at 660 ns, and ``reltol=5e-3``, checked against a ``reltol=1e-4`` reference within 0.001 mV. Side by side at slow_cold on this machine, a calibrate run costs {SIDE} CPU-minutes against 31.7 for the first cut. The typical ``rfamp`` cases run in ``make rfamp``.
+     - One sign cross-switch in the DAC (158 to 65 MOS), reset released at 17 ns and the run ending at 660 ns, and ``reltol=5e-3``, checked against a ``reltol=1e-4`` reference within 0.001 mV. Side by side at slow_cold on this machine, a calibrate run costs 10.5 CPU-minutes against 31.7 for the first cut. The typical ``rfamp`` cases run in ``make rfamp``.
      - the CPU total that CI prints; README.
    * - R21
      - A negative miss passed the offset rows.

@@ -1,6 +1,6 @@
 # tune-null
 
-tune-null is the I channel of a zero-IF 2.44 GHz IEEE 802.15.4 receiver front end on IHP SG13G2. An RF current from the LNA is commutated by a double-balanced NMOS switch quad into the virtual grounds of a fully differential transimpedance amplifier. At start-up a successive-approximation loop reads the sign of the TIA output with a StrongARM latch and trims a 7-bit signed current DAC at the virtual grounds until the static output offset, LO self-mixing included, is nulled. The code is then frozen and the channel receives. While the search runs, the 39 pF feedback capacitor is switched out and the OTA's first stage is boosted, so that each trial settles within its 50 ns clock period. The Q channel is an identical instance.
+tune-null is the I channel of a zero-IF 2.44 GHz IEEE 802.15.4 receiver front end on IHP SG13G2. An RF current from the LNA is commutated by a double-balanced NMOS switch quad into the virtual grounds of a fully differential transimpedance amplifier. At start-up a successive-approximation loop reads the sign of the TIA output with a StrongARM latch and trims a 7-bit signed current DAC at the virtual grounds until the static output offset, LO self-mixing included, is nulled. The code is then frozen and the channel receives. While the search runs, the 39 pF feedback capacitor is switched out and the OTA drops the switched part of its compensation capacitance, so that each trial settles within its clock period. Every DC current is the same in both modes, so the offset that is trimmed is the offset that the receiver has. After the last decision a catch-up slot of half a clock period lets the feedback capacitor follow the output before it reconnects. The Q channel is an identical instance.
 
 Every device is sg13_lv MOS, cap_cmim or rppd, at 1.2 V (1.08 to 1.32 V) from -40 to 85 C. The search logic is SystemVerilog, simulated inside ngspice through d_cosim and Verilator, with kit buffer cells at the boundary.
 
@@ -21,33 +21,43 @@ Every device is sg13_lv MOS, cap_cmim or rppd, at 1.2 V (1.08 to 1.32 V) from -4
 
 ## Results
 
-All figures come from the schematic with estimated wire loads; nothing is drawn or extracted yet, and the behavioural model is not built. They come from a full `signoff run signoff/tune_null.toml` on this design at all four corners (typ, slow_hot, slow_cold, fast_cold) and 10 mismatch samples at typ. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`.
+All figures come from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the behavioural model is not built. Unless a row says otherwise, they come from one full `signoff run signoff/tune_null.toml` (the CI run of this revision) at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`.
 
 | figure | limit | worst | range | status |
 |---|---|---|---|---|
-| residual offset after trim | 25 mV | -8.9 mV (slow_hot) | -8.9 to -7.4 mV, 0.3 to 0.4 mV before trim | met |
-| residual offset, 10 mismatch samples | 25 mV | 42.4 mV (sample 4) | -26.7 to 42.4 mV, -31 to 32 mV before trim | missed, pending |
-| offset 500 ns after a reset released just after a delayed clock edge | 25 mV (project row) | -16.0 mV (slow_hot) | -16.0 to -12.8 mV; samples -14.3 to 12.7 mV | met |
-| residual with self-mixing, untrimmed -402, -151, +151, +402 mV | 25 mV (project rows) | 1.9 mV | 1.3 to 1.9 mV in size, codes -51, -19, +19, +51 | met |
-| calibration time, reset released just after a delayed clock edge | 500 ns | 449.6 ns (slow_hot) | 447.2 to 449.6 ns | met |
-| supply current after calibration | 5.5 mA | 3.84 mA (typ) | typ only | met |
-| DC conversion gain, capacitor removed | 18 to 24 dB | 19.46 dB (slow_hot) | 19.46 to 20.17 dB | met |
-| HD3 at 600 mVpp, 1 MHz | -45 dBc | -63.5 dBc (slow_hot) | -81.5 to -63.5 dBc | met on the schematic; the limit is for the extracted core |
-| receive loop margin | 50 deg | 75.7 deg (slow_cold) | 75.7 to 76.1 deg | met |
-| calibration loop margin | 45 deg | 88.3 deg (slow_cold) | 88.3 to 95.1 deg | met |
-| CMFB margin, worse mode | 45 deg | 46.6 deg (fast_cold) | 46.6 to 58.8 deg | met |
+| residual offset after trim | -25 to 25 mV | 5.93 mV (fast_cold) | 4.43 to 5.93 mV, -0.43 to -0.13 mV before trim | met |
+| residual offset, 10 mismatch samples | -25 to 25 mV | 9.03 mV (sample 5) | -1.94 to 9.03 mV, -20.5 to 53.8 mV before trim | met |
+| offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 8.68 mV (sample 5) | 4.29 to 5.51 mV over corners, 0.22 to 8.68 mV in the samples | met |
+| residual at the MSB boundary, slow_cold, untrimmed +246.8 and -247.3 mV | -25 to 25 mV (project rows) | -1.86 mV | +1.85 and -1.86 mV, codes -28 and +28 | met |
+| calibration time, reset released just after a delayed clock edge | 500 ns | 445.7 ns (slow_hot) | 443.3 to 445.7 ns | met |
+| catch-up slot, `done` to the fall of `cal` | 20 to 30 ns (project row) | 24.3 ns (fast_cold) | 24.3 to 24.5 ns | met |
+| time at the opposite code polarity | 0 ns (project row) | 0 ns | 0 ns at every corner and sample | met |
+| supply current after calibration | 5.5 mA | 4.38 mA (typ) | typ only; 3.25 to 4.77 mA over corners | met |
+| DC conversion gain, capacitor removed | 18 to 24 dB | 21.44 dB | 21.44 to 21.78 dB | met |
+| HD3 at 600 mVpp, 1 MHz | -45 dBc | -83.0 dBc (slow_hot) | -91.4 to -83.0 dBc | met on the schematic; the limit is for the extracted core |
+| receive loop margin | 50 deg | 72.9 deg (fast_cold) | 72.9 to 85.7 deg | met |
+| calibration loop margin | 45 deg | 53.3 deg (fast_cold) | 53.3 to 59.0 deg | met |
+| CMFB margin, worse mode | 45 deg | 57.0 deg (fast_cold) | 57.0 to 65.8 deg | met |
 | V-to-I servo margin | 45 deg | 92.2 deg (fast_cold) | 92.2 to 95.9 deg | met |
+| loaded DC gain of the OTA | 60 dB (project row) | 66.0 dB (slow_hot) | 66.0 to 76.0 dB | met |
+| MSB step, calibration mode, LO running | 270 to 370 mV (project row) | 386.1 mV (fast_cold) | 275.5 to 386.1 mV | missed at fast_cold, pending |
+| MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 2.17 mV (slow_hot) | 0.97 to 2.17 mV | met |
+| output shift between modes at a fixed code, 10 samples | 3 mV (project row) | 0.0003 mV | under 0.001 mV | met |
 | start-up after a 10 us supply ramp | 2 us | 0 us | settled as the ramp ends | met |
-| calibration step time constant, LO running | 9 ns (budget) | 8.2 ns (slow_cold) | 5.1 to 8.2 ns | printed as tau_ns |
-| output noise, 10 kHz to 1 MHz, .noise estimate with the switches biased on and the source at the quad | 0.3 mVrms (stretch) | 0.393 mVrms (slow_hot) | 0.309 to 0.393 mVrms | missed, pending |
+| calibration step time constant, LO running | | 6.97 ns (slow_cold) | 4.42 to 6.97 ns | printed as tau_ns |
+| output noise, 10 kHz to 1 MHz, .noise estimate with the switches biased on and the source at the quad | 0.3 mVrms (stretch) | 0.465 mVrms (slow_hot) | 0.348 to 0.465 mVrms | missed, pending |
 | model gain error, model yield | 0.5 dB, 99 % | | | not built, pending |
 | logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 | | | not built, pending |
 
 ![calibration at typ](doc/calibrate_typ.png)
 
-The plot is the calibration transient at typ on the schematic, written by `make calibrate` and copied into `doc/`. The untrimmed offset is 0.35 mV, so the search tries every bit and ends at code 0. The slow tail after each trial comes from the OTA's low DC gain (see the design failure note "Slow tail in calibration mode").
+The plot is the calibration transient at typ on the schematic, written by `make calibrate` and copied into `doc/`. The untrimmed offset is near zero, so the search tries every bit and ends at code 0; the half unit then moves the output by half a step.
 
-A full sign-off run took 51 to 61 minutes on 8 cores (356 to 414 CPU-minutes); one calibrate run at slow_cold took 22 minutes on one thread.
+Outside CI, `make crossed` runs the short benches at four crossings of process, supply, temperature and passives ("Crossed corners" in `doc/`), and `make rfamp` runs the self-mixing cases at typ ("Self-mixing cases"). Both record misses as well as passes.
+
+### CI time
+
+The CI run of this revision took {CIWALL} minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, {CICPU} CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it. On a 2-core machine the same work would take about {CI2} minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -60,7 +70,7 @@ Two commands do all the set-up on a fresh machine from a clone:
 | `make calibrate` | the main job: installs the Python packages, builds the d_cosim library, calibrates the whole channel at typ, prints the offset before and after, the code and the time, and writes `build/calibrate_typ.png` |
 | `make test` | installs and builds the same, then runs the measurement tests (`python3 -m pytest -q tests`) |
 
-`make signoff` runs the whole sign-off, as CI does. `make sizing` writes the gm/ID tables that the device sizes come from (`build/sizing/gmid_<corner>.csv`), and `make benches` runs gain, hd3, noise and startup at one corner (`CORNER=slow_cold`).
+`make signoff` runs the whole sign-off, as CI does. `make sizing` writes the gm/ID tables that the device sizes come from (`build/sizing/gmid_<corner>.csv`), and `make benches` runs gain, hd3, noise, startup, loop and modes at one corner (`CORNER=slow_cold`). `make crossed` and `make rfamp` run the recorded cases outside CI.
 
 The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Verilator, and the ihp-sg13g2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -73,10 +83,10 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Veril
 | clk | in | 20 MHz calibration clock |
 | rst_n | in | low holds the search in reset with code 0 and `cal` high; its release starts calibration |
 | outp, outn | out | baseband output to the channel filter |
-| done | out | code frozen, receive mode |
+| done | out | code frozen; `cal` falls and the channel receives half a clock period later |
 | vdd, vss | supply | 1.2 V |
 
-`channel` has the same analog pins plus `cal`, `sign`, `m5` to `m0`, the strobe and `cmp`, so that benches can set the mode and code without the logic. `channel_open` also brings out the three loops (TIA outputs, CMFB output, servo gate) for the loop bench.
+`channel` has the same analog pins plus `cal`, `done`, `sign`, `m5` to `m0`, the strobe and `cmp`, so that benches can set the mode, the catch-up slot and the code without the logic. `channel_open` also brings out the three loops (TIA outputs, CMFB output, servo gate) for the loop bench.
 
 ## Files
 
@@ -84,8 +94,9 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Veril
 |---|---|
 | `spice/` | one leaf cell a file (lo_buf, mixer_quad, rf_cap, ota, cmfb, tia_fb, lvl_shift, idac, strongarm, clk_buf, bias) and the levels tia, channel, sar_logic and tune_null |
 | `rtl/` | `sar_trim.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks: calibrate, gain, hd3, loop, noise, startup |
+| `benches/` | ngspice decks: calibrate, step, gain, hd3, loop, modes, noise, startup, and `include/` with the pieces they share |
 | `meas/` | measurement code that the benches run on their raw files |
 | `sizing/` | the gm/ID sweep |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | the design review table and one note for each design failure met |
+| `signoff/` | the sign-off configuration, the copies of the locked limits, the pending list, and `crossed/` for the crossed corners |
+| `doc/` | the design review table, the crossed corners and self-mixing results, and one note for each design failure met |
+| `tests/` | measurement tests, their cases, and `faults/` with the planted faults |
