@@ -66,7 +66,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
      - The open C_F plate holds the untrimmed offset through the search, and at reconnection the output steps back and decays with R_F C_F, so 25 mV is reached only 740 to 810 ns after release.
      - serious
      - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 100 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: 4.29 to 5.51 mV over corners, 0.22 to 8.68 mV in magnitude over the samples.
-     - calibrate, row settled at every corner and in 10 samples.
+     - calibrate, rows settled (every corner) and settled_mismatch (10 samples).
    * - case 2
      - The offset is trimmed at one OTA current and used at another.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
      - No single tracking resistor meets both the trial error and the 500 ns row.
      - serious
      - On the last decision ``done`` rises and ``cal`` falls on the next falling edge of the delayed clock, 24.5 ns later. In that slot C_F tracks through about 100 ohm (160 ohm at slow_cold). The tracking resistor during the search is 2.3 kohm.
-     - settled at every corner and in 10 samples; catchup; step.
+     - settled and settled_mismatch; catchup; step.
    * - R19
      - The standing half unit settled with R_F C_F.
      - serious
