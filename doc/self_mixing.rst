@@ -37,4 +37,4 @@ Self-mixing cases
      - -6.18 mV
      - met
 
-The +93.5 mV case fails the drift rule, not the offset limit. Its residual was read anyway, with the drift window cut to 5 ns. The reconnection tail grows with the distance that the output travels in the search, so the largest offsets leave the most. This case is on the pending list.
+The +93.5 mV case fails the drift rule, not the offset limit. Its residual was read anyway, with the drift window cut to 5 ns. Its reconnection tail has not been analysed yet, and the case is on the pending list.
