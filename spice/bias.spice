@@ -14,7 +14,7 @@ xsu2 s nb vss vss sg13_lv_nmos w=2u l=1u $ overrides xsu1 once the core runs
 xsu3 pb s vss vss sg13_lv_nmos w=1u l=1u $ kicks the core from zero current
 
 * amplifier bias outputs
-xmo1 ib_ota nb vss vss sg13_lv_nmos w=20u l=2u ng=4 $ sinks 20 uA
+xmo1 ib_ota nb vss vss sg13_lv_nmos w=20u l=2u ng=4 $ twice xm1, 26.5 uA into the ota reference at typ and 15.6 uA at slow_cold
 xmo2 ib_cmfb nb vss vss sg13_lv_nmos w=10u l=2u ng=2 $ sinks 10 uA
 
 * supply dividers
