@@ -30,7 +30,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R4
      - CI over 120 minutes on two cores.
      - serious
-     - Still open for two cores. A calibrate run at slow_cold fell from 31.7 to 10.5 CPU-minutes, measured side by side on this machine (see R20). The whole CI run took {CIWALL} minutes on 8 cores, {CICPU} CPU-minutes, about {CI2} minutes on two cores.
+     - Still open for two cores. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20). The whole CI run took 37 minutes on 8 cores, 255.5 CPU-minutes, about 130 minutes on two cores.
      - the CPU total that every CI run prints.
    * - R5
      - Corner runs never exercise the search.
@@ -130,7 +130,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R20
      - The calibrate runs alone fill CI.
      - serious
-     - One sign cross-switch in the DAC (158 to 65 MOS), reset released at 17 ns and the run ending at 660 ns, and ``reltol=5e-3``, checked against a ``reltol=1e-4`` reference within 0.001 mV. Side by side at slow_cold on this machine, a calibrate run costs 10.5 CPU-minutes against 31.7 for the first cut. The typical ``rfamp`` cases run in ``make rfamp``.
+     - One sign cross-switch in the DAC (158 to 65 MOS), reset released at 17 ns and the run ending at 660 ns, and ``reltol=5e-3``, checked against a ``reltol=1e-4`` reference within 0.001 mV. Side by side at slow_cold on this machine, a calibrate run costs 10.5 CPU-minutes against 29.8 for the first cut. The typical ``rfamp`` cases run in ``make rfamp``.
      - the CPU total that CI prints; README.
    * - R21
      - A negative miss passed the offset rows.

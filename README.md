@@ -57,7 +57,7 @@ Outside CI, `make crossed` runs the short benches at four crossings of process, 
 
 ### CI time
 
-The CI run of this revision took {CIWALL} minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, {CICPU} CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it. On a 2-core machine the same work would take about {CI2} minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
+The CI run of this revision took 37 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 255.5 CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it. On a 2-core machine the same work would take about 130 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
