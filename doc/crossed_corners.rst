@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The locked corners pair slow MOS with low supply and worst-case passives, and fast MOS with high supply and best-case passives. ``make crossed`` runs the short benches once at four crossings of those ranges, outside CI, through ``signoff/crossed/crossed.toml``, which adds these corners to the project's configuration. The figures below come from one such run on the schematic, on the revision whose loop, step and calibrate figures the README gives.
+The locked corners pair slow MOS with low supply and worst-case passives, and fast MOS with high supply and best-case passives. ``make crossed`` runs the short benches once at four crossings of those ranges, outside CI, through ``signoff/crossed/crossed.toml``, which adds these corners to the project's configuration. The figures below come from one such run on the schematic, on the revision whose loop, step and calibrate figures the README gives. The step figures were read again from that run's raw files after the step measurement changed.
 
 .. list-table::
    :header-rows: 1
@@ -70,16 +70,16 @@ The locked corners pair slow MOS with low supply and worst-case passives, and fa
      - 0.0011
    * - msb_step_mv
      - 270 to 370
-     - 364.0
-     - 294.6
-     - 272.7
-     - **391.7**
+     - 364.4
+     - 295.5
+     - 272.8
+     - **392.2**
    * - trial_error_mv
      - at most 2.5
-     - 2.45
-     - **3.26**
-     - 0.48
-     - **2.72**
+     - **2.80**
+     - **4.16**
+     - 0.59
+     - **3.21**
    * - hd3_dbc
      - at most -45
      - -91.9
@@ -87,4 +87,4 @@ The locked corners pair slow MOS with low supply and worst-case passives, and fa
      - -82.9
      - -92.7
 
-Three figures miss. At ff_lv_hot the OTA's loaded gain falls to 57.8 dB and the trial error grows to 3.26 mV. Their cause has not been analysed yet. At ff_wcs the MSB step is 391.7 mV, the same drift of the DAC step with the corner that misses at fast_cold (see the failure note "MSB step over the corners"), and the trial error is 2.72 mV. None is mended yet, and each is on the pending list. The calibrate and gain benches were not run at the crossings.
+Five figures miss. At ff_lv_hot the OTA's loaded gain falls to 57.8 dB and the trial error grows to 4.16 mV; their cause has not been analysed yet. At ff_wcs the MSB step is 392.2 mV, the same drift of the DAC step with the corner that misses at fast_cold (see the failure note "MSB step over the corners"), and the trial error is 3.21 mV. At ss_hv_cold the trial error is 2.80 mV, the C_F tracking tail that also misses at slow_hot. None is mended yet, and each is on the pending list. The calibrate and gain benches were not run at the crossings.

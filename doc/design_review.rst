@@ -75,7 +75,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - case 3
      - R_F C_F2 plus noise gain over 2 pi GBW was 10 to 14 ns, against 9 ns.
      - serious
-     - Fixed with the calibration GBW of R17. The step time constant with the LO running is 4.42 to 6.97 ns (calibrate), and the MSB trial is within 2.17 mV at worst of its settled level at the strobe (step).
+     - Fixed with the calibration GBW of R17. The step time constant with the LO running is 4.42 to 6.97 ns (calibrate), and the MSB trial is within 2.75 mV of its final level at the strobe at slow_hot, over the 2.5 mV row (step, pending).
      - calibrate, tau_ns; step, trial_error at every corner.
    * - DAC step
      - With the LO running the DAC step is 7.7 mV instead of 10 mV, and each trial has a slow tail of about 8 %.
@@ -115,8 +115,8 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R17
      - 500 MHz of calibration GBW leaves the MSB trial 6 to 10 mV short.
      - serious
-     - Calibration GBW of 0.79 GHz at the slow corners, 1.05 GHz at typ and 1.38 GHz at fast_cold (scratch AC deck), pm_cal 53.3 to 59.0 deg.
-     - step, trial_error; loop, pm_cal; the boundary rows.
+     - Calibration GBW of 0.79 GHz at the slow corners, 1.05 GHz at typ and 1.38 GHz at fast_cold (scratch AC deck), pm_cal 53.3 to 59.0 deg. The trial error is still 2.75 mV at slow_hot, from the C_F tracking tail rather than the loop (failure note "Trial error against an unsettled level").
+     - step, trial_error (pending); loop, pm_cal; the boundary rows.
    * - R18
      - No single tracking resistor meets both the trial error and the 500 ns row.
      - serious

@@ -9,11 +9,27 @@ from meas.signals import MeasureError, edge_time, moving_average
 MSB = 32
 STROBE_AFTER = 40e-9
 SETTLED_AFTER = 160e-9
+STILL = 10e-6
 FILES = ("step_0.raw", "step_1.raw")
 
 
 def code_at(plot, time, instant, threshold):
     return int(signed_code([np.interp(instant, time, plot.vector(f"v({bit})")) for bit in BITS], threshold))
+
+
+def settled_level(first, second, third):
+    # the C_F tracking tail outlasts the run, so the level is extrapolated from three equally spaced
+    # readings as the sum of a geometric series: final = third + d2 r / (1 - r), r = d2 / d1
+    first_change, second_change = second - first, third - second
+    if abs(second_change) < STILL or first_change == 0:
+        return third
+    ratio = second_change / first_change
+    if ratio >= 1:
+        raise MeasureError(f"the output is not settling after the step: it moved {first_change * 1e3:.3f} mV, "
+                           f"then {second_change * 1e3:.3f} mV")
+    if ratio <= 0:
+        return third
+    return third + second_change * ratio / (1 - ratio)
 
 
 def measure_step(plot, lo_hz, vdd=None, strobe=STROBE_AFTER, settled=SETTLED_AFTER):
@@ -42,7 +58,10 @@ def measure_step(plot, lo_hz, vdd=None, strobe=STROBE_AFTER, settled=SETTLED_AFT
         raise MeasureError(f"{plot.source}: code {code} after the step, not +-{MSB}")
     direction = 1 if code > 0 else -1
 
-    before, at_strobe, final = moving_average(time, differential, period, [step, step + strobe, step + settled])
+    # the tail is read after the fast loop has settled, over the second half of the window
+    late = [step + strobe + (settled - strobe) * share for share in (0.5, 0.75, 1.0)]
+    before, at_strobe, *tail = moving_average(time, differential, period, [step, step + strobe, *late])
+    final = settled_level(*tail)
     swing = final - before
     if swing * direction <= 0:
         raise MeasureError(f"{plot.source}: code {code} moves the output by {swing * 1e3:.1f} mV, "

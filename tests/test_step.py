@@ -73,16 +73,17 @@ def test_known_steps(tmp_path, order):
     assert result.returncode == 0, result.stderr
     values = _values(result.stdout)
 
-    # positive step first, each against its own settled level 160 ns after the step
+    # positive step first, each against its final level, which the tail reaches only after the run
     expected_steps, expected_errors = [], []
     for swing, tail, direction in ((0.320, 0.1, 1), (-0.300, -0.05, -1)):
-        before, at_strobe, final = (_average(swing, tail, STEP + after) for after in (0, 40e-9, 160e-9))
+        before, at_strobe = (_average(swing, tail, STEP + after) for after in (0, 40e-9))
+        final = 0.002 + swing
         expected_steps.append(abs(final - before) * 1e3)
         expected_errors.append((at_strobe - final) * direction * 1e3)
-    assert values["msb_step_mv"] == pytest.approx(expected_steps, abs=0.01)
+    assert values["msb_step_mv"] == pytest.approx(expected_steps, abs=0.02)
     assert values["trial_error_mv"] == pytest.approx(np.abs(expected_errors), abs=0.01)
     assert values["trial_error_sign"] == [-1, 1]
-    assert expected_errors[0] == pytest.approx(-0.1 * 320 * (np.exp(-40 / 39) - np.exp(-160 / 39)), rel=0.02)
+    assert expected_errors[0] == pytest.approx(-0.1 * 320 * np.exp(-40 / 39), rel=0.02)
 
 
 def test_settled_instant_option(tmp_path):
@@ -90,11 +91,32 @@ def test_settled_instant_option(tmp_path):
     _write(tmp_path, "step_1.raw", _record(1, -0.320))
     short = run_module("meas.step", "--dir", tmp_path, "--settled-ns", 80)
     assert short.returncode == 0, short.stderr
-    assert _values(short.stdout)["trial_error_mv"][0] == pytest.approx(
-        0.1 * 320 * (np.exp(-40 / 39) - np.exp(-80 / 39)), rel=0.02)
+    assert _values(short.stdout)["trial_error_mv"][0] == pytest.approx(0.1 * 320 * np.exp(-40 / 39), rel=0.02)
     late = run_module("meas.step", "--dir", tmp_path, "--settled-ns", 180)
     assert late.returncode != 0
     assert "180 ns are needed" in late.stderr
+
+
+def test_tail_longer_than_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(__import__(__name__), "SLOW_TAU", 120e-9)
+    _write(tmp_path, "step_0.raw", _record(0, 0.280, tail=0.02))
+    _write(tmp_path, "step_1.raw", _record(1, -0.280, tail=0.02))
+    result = run_module("meas.step", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = (0.002 + 0.280 - _average(0.280, 0.02, STEP + 40e-9)) * 1e3
+    assert expected == pytest.approx(0.02 * 280 * np.exp(-40 / 120), rel=0.05)
+    assert _values(result.stdout)["trial_error_mv"] == pytest.approx([expected] * 2, abs=0.02)
+
+
+def test_growing_output_fails(tmp_path):
+    records = [_record(0, 0.320), _record(1, -0.320)]
+    for record in records:
+        record["v(outp)"] = record["v(outp)"] + 1e12 * np.maximum(record["time"] - STEP - 30e-9, 0) ** 2
+    _write(tmp_path, "step_0.raw", records[0])
+    _write(tmp_path, "step_1.raw", records[1])
+    result = run_module("meas.step", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "not settling" in result.stderr
 
 
 def test_swapped_sign_fails(tmp_path):

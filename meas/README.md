@@ -32,9 +32,9 @@ Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is 
 | wrong_polarity_ns | total time after the release during which the signed code is non-zero and of the polarity opposite to the final `sign` | ns |
 | catchup_ns | falling edge of `cal` after the release, less the rising edge of `done`; printed only when `v(cal)` is saved | ns |
 | tau_ns | time constant of the MSB trial's output step | ns |
-| msb_step_mv | magnitude of the step of the LO-period average of outp - outn, from the step of `m5` to the settled reading; the step to +32 first, then the step to -32 | mV |
-| trial_error_mv | magnitude of the error of the LO-period average at the strobe instant against the settled reading, in the same order | mV |
-| trial_error_sign | +1 where the output at the strobe is past the settled level, -1 where it falls short of it | |
+| msb_step_mv | magnitude of the step of the LO-period average of outp - outn, from the step of `m5` to the final level; the step to +32 first, then the step to -32 | mV |
+| trial_error_mv | magnitude of the error of the LO-period average at the strobe instant against the final level, in the same order | mV |
+| trial_error_sign | +1 where the output at the strobe is past the final level, -1 where it falls short of it | |
 | gain_db | 20 log10 of the magnitude of (g_i, g_q) | dB |
 | phase_deg | atan2(g_q, g_i) of the conversion gain | deg |
 | hd3_dbc | third harmonic of the differential output against its fundamental | dBc |
@@ -60,7 +60,7 @@ Logic levels (`rst_n`, `done`, `cal`, `sign`, `m5` to `m0`) are read against vdd
 
 **Code polarity.** The signed code is constant between two successive crossings of any code bit. It is read at the midpoint of each such interval after the release, and wrong_polarity_ns adds up the intervals whose code is non-zero with the polarity opposite to the final `sign`. Crossings are interpolated, so a glitch is timed to within the bits' edge interpolation, not the time grid.
 
-**MSB step.** Each record holds one rising edge of `m5` from code 0, with the sign already set. No other code bit may change from 40 ns before that edge (`--strobe-ns`) to the settled reading, the code must read +32 or -32 after it, and the output must move in the direction of the code (+32 raises outp - outn); otherwise the command fails. The output is the one-LO-period moving average of outp - outn, read at the `m5` edge, at the strobe (`--strobe-ns` after it) and at the settled reading (`--settled-ns` after it). The settled reading at 160 ns leaves 120 ns after the strobe, three time constants of the 39 ns tracking tail (C_F through about 1 kohm), so the part of the trial error that this tail leaves at the strobe is down to 5 % there. The two records must hold one step of each sign.
+**MSB step.** Each record holds one rising edge of `m5` from code 0, with the sign already set. No other code bit may change from 40 ns before that edge (`--strobe-ns`) to the settled reading, the code must read +32 or -32 after it, and the output must move in the direction of the code (+32 raises outp - outn); otherwise the command fails. The output is the one-LO-period moving average of outp - outn, read at the `m5` edge, at the strobe (`--strobe-ns` after it), and at three instants spaced evenly over the second half of the time from the strobe to the settled reading (`--settled-ns` after the edge). The C_F tracking tail lasts about 100 ns and is still moving at the settled reading, so the final level is extrapolated from those three readings as the sum of a geometric series, third + d2 r / (1 - r) with r = d2 / d1. The readings start after the strobe because the fast loop has settled there. If the output moves by under 10 uV between the last two readings, or the two changes differ in sign, the last reading is taken as final. If the second change is as large as the first, the output is not settling and the command fails. The two records must hold one step of each sign.
 
 **Step time constant.** `step_tau` takes the one-LO-period moving average of the output, which removes the LO ripple and leaves an exponential with the same time constant from one period after the step. The average is sampled at 400 points up to the next code change and fitted with vf + a exp(-t / tau) by separable least squares (the linear pair for each tau, then a golden-section search in log tau). The fit is repeated twice on the samples whose remaining error lies between 90% and 10% of the step, so that the slewing onset and the noisy tail carry no weight. The command prints tau_ns only when the MSB step exceeds 50 mV, and otherwise gives the reason on standard error. The end of the MSB trial is the first change of any code bit more than two LO periods after `m5` rises, because the bits set by one clock edge cross within a few bridge edges of each other.
 
