@@ -21,7 +21,7 @@ Every device is sg13_lv MOS, cap_cmim or rppd, at 1.2 V (1.08 to 1.32 V) from -4
 
 ## Results
 
-All figures come from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the behavioural model is not built. Unless a row says otherwise, they come from one full `signoff run signoff/tune_null.toml` (the CI run of this revision; the two step rows were read again from its raw files after the step measurement changed) at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`.
+All figures come from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the behavioural model is not built. Unless a row says otherwise, they come from one full `signoff run signoff/tune_null.toml` (the CI run of this revision) at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`.
 
 | figure | limit | worst | range | status |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Outside CI, `make crossed` runs the short benches at four crossings of process, 
 
 ### CI time
 
-The CI run of this revision took 37 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 255.5 CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it. On a 2-core machine the same work would take about 130 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
+The CI run of this revision took 35 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 242.5 CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it. On a 2-core machine the same work would take about 125 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
