@@ -1,0 +1,268 @@
+"""Draws mixer_quad, ota and cmfb on IHP SG13G2.
+
+Run under $PYTHON_EXE, which has the klayout module: python draw.py [--png DOCDIR] OUTDIR [CELL ...]
+Device geometry comes from the kit's PCells, one at a time; wiring is placed by hand below.
+"""
+import os
+import sys
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+import gdstk
+import klayout.db as kdb
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67}
+VIA = {1: 19, 2: 29, 3: 49, 4: 66}
+PIN = 2
+GRID = 0.005
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+class Device:
+    """One PCell, flattened into a gdstk cell, with its strips and fingers."""
+
+    def __init__(self, cell, strips, gates, activ):
+        self.cell = cell
+        self.strips = strips
+        self.gates = gates
+        self.activ = activ
+
+
+class Layout:
+    def __init__(self, name):
+        self.lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        self.kit = kdb.Layout()
+        self.kit.dbu = 0.001
+        self.devices = {}
+
+    def device(self, kind, **params):
+        key = (kind,) + tuple(sorted(params.items()))
+        if key in self.devices:
+            return self.devices[key]
+        pcell = self.kit.create_cell(kind, "SG13_dev", {k: str(v) for k, v in params.items()})
+        name = kind + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items())).replace(".", "p")
+        cell = gdstk.Cell(name)
+        strips, gates, activ = [], [], None
+        for index in self.kit.layer_indexes():
+            info = self.kit.get_info(index)
+            # pin and text shapes of the pcell would become stray ports
+            if info.datatype == PIN or info.layer == 63:
+                continue
+            region = kdb.Region(pcell.begin_shapes_rec(index))
+            for poly in region.each():
+                points = [(p.x * 1e-3, p.y * 1e-3) for p in poly.each_point_hull()]
+                cell.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
+            boxes = [p.bbox() for p in region.merged().each()]
+            boxes = [(b.left * 1e-3, b.bottom * 1e-3, b.right * 1e-3, b.top * 1e-3) for b in boxes]
+            if (info.layer, info.datatype) == (METAL[1], 0):
+                strips = sorted(boxes)
+            elif (info.layer, info.datatype) == GATPOLY:
+                gates = sorted(boxes)
+            elif (info.layer, info.datatype) == ACTIV:
+                activ = boxes[0]
+        self.lib.add(cell)
+        device = Device(cell, strips, gates, activ)
+        self.devices[key] = device
+        return device
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = gdstk.Cell(name)
+        layout.lib.add(self.cell)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def metal(self, level, x0, y0, x1, y1):
+        self.rect((METAL[level], 0), x0, y0, x1, y1)
+
+    def hwire(self, level, y, x0, x1, width=0.3):
+        self.metal(level, x0, y - width / 2, x1, y + width / 2)
+
+    def vwire(self, level, x, y0, y1, width=0.3):
+        self.metal(level, x - width / 2, y0, x + width / 2, y1)
+
+    def via(self, x, y, low, high):
+        """Stack of single cuts from metal low to metal high, with pads of legal area."""
+        for level in range(low, high):
+            self.rect((VIA[level], 0), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for level in range(low, high + 1):
+            half = 0.155 if level == 1 else 0.2
+            self.metal(level, x - half, y - half, x + half, y + half)
+
+    def place(self, device, x, y):
+        """Places a device with its active area's lower left corner at (x, y)."""
+        dx, dy = x - device.activ[0], y - device.activ[1]
+        self.cell.add(gdstk.Reference(device.cell, (snap(dx), snap(dy))))
+        return Placed(device, dx, dy)
+
+    def gate_bar(self, placed, top=True):
+        """Poly bar joining every finger beyond the active area, contacts and a metal1 bar on it."""
+        gates = placed.gates()
+        x0, x1 = gates[0][0], gates[-1][2]
+        edge = placed.activ()[3] if top else placed.activ()[1]
+        sign = 1 if top else -1
+        near, far = edge + sign * 0.1, edge + sign * 0.6
+        self.rect(GATPOLY, x0 - 0.1, near, x1 + 0.1, far)
+        yc = edge + sign * 0.35
+        xs = [(g[0] + g[2]) / 2 for g in gates]
+        for x in xs:
+            self.rect(CONT, x - 0.08, yc - 0.08, x + 0.08, yc + 0.08)
+        self.metal(1, xs[0] - 0.13, yc - 0.13, xs[-1] + 0.13, yc + 0.13)
+        return (xs[0] + xs[-1]) / 2, yc
+
+    def strip_via(self, placed, index, y, high=2):
+        """Via from one source or drain strip up to a wire at height y."""
+        s = placed.strips()[index]
+        x = (s[0] + s[2]) / 2
+        self.rect((VIA[1], 0), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.metal(1, x - 0.155, y - 0.155, x + 0.155, y + 0.155)
+        self.metal(2, x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+        if high > 2:
+            self.via(x, y, 2, high)
+        return x
+
+    def ring(self, x0, y0, x1, y1, well=False, width=0.5):
+        """Substrate or well tap ring, outer edge at the box given."""
+        inner = (x0 + width, y0 + width, x1 - width, y1 - width)
+        for box in ((x0, y0, x1, inner[1]), (x0, inner[3], x1, y1),
+                    (x0, inner[1], inner[0], inner[3]), (inner[2], inner[1], x1, inner[3])):
+            self.rect(ACTIV, *box)
+        if well:
+            self.rect(NWELL, x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
+        else:
+            for box in ((x0 - 0.1, y0 - 0.1, x1 + 0.1, inner[1] + 0.1), (x0 - 0.1, inner[3] - 0.1, x1 + 0.1, y1 + 0.1),
+                        (x0 - 0.1, inner[1], inner[0] + 0.1, inner[3]), (inner[2] - 0.1, inner[1], x1 + 0.1, inner[3])):
+                self.rect(PSD, *box)
+        half = width / 2
+        cx0, cy0, cx1, cy1 = x0 + half, y0 + half, x1 - half, y1 - half
+        m = 0.13
+        self.metal(1, cx0 - m, cy0 - m, cx1 + m, cy0 + m)
+        self.metal(1, cx0 - m, cy1 - m, cx1 + m, cy1 + m)
+        self.metal(1, cx0 - m, cy0 - m, cx0 + m, cy1 + m)
+        self.metal(1, cx1 - m, cy0 - m, cx1 + m, cy1 + m)
+        for y in (cy0, cy1):
+            for x in spaced(cx0, cx1):
+                self.rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        for x in (cx0, cx1):
+            for y in spaced(cy0 + 0.36, cy1 - 0.36):
+                self.rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        return cx0, cy0, cx1, cy1
+
+    def pin(self, level, name, x, y, half=0.15):
+        self.rect((METAL[level], PIN), x - half, y - half, x + half, y + half)
+        self.cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=METAL[level], texttype=PIN))
+
+
+def spaced(a, b, pitch=0.36):
+    count = int((b - a) / pitch + 1e-9) + 1
+    start = a + ((b - a) - (count - 1) * pitch) / 2
+    return [start + i * pitch for i in range(count)]
+
+
+class Placed:
+    def __init__(self, device, dx, dy):
+        self.device, self.dx, self.dy = device, dx, dy
+
+    def _move(self, box):
+        return (box[0] + self.dx, box[1] + self.dy, box[2] + self.dx, box[3] + self.dy)
+
+    def strips(self):
+        return [self._move(s) for s in self.device.strips]
+
+    def gates(self):
+        return [self._move(g) for g in self.device.gates]
+
+    def activ(self):
+        return self._move(self.device.activ)
+
+
+def mixer_quad(layout):
+    cell = Cell(layout, "mixer_quad")
+    unit = layout.device("nmos", w="16u", l="0.13u", ng=4)
+    dummy = layout.device("nmos", w="8u", l="0.13u", ng=2)
+
+    # common centroid, m1 m2 m3 m4 m4 m3 m2 m1, half of each device a unit
+    order = ["m1", "m2", "m3", "m4", "m4", "m3", "m2", "m1"]
+    nets = {"m1": ("rfqp", "lop", "inp"), "m2": ("rfqp", "lon", "inn"),
+            "m3": ("rfqn", "lop", "inn"), "m4": ("rfqn", "lon", "inp")}
+    track = {"inp": 0.55, "inn": 1.45, "rfqp": 2.55, "rfqn": 3.45, "lop": 5.3, "lon": 6.1}
+    gap = 1.0
+
+    x = 0.0
+    placed = [("dummy", cell.place(dummy, x, 0.0))]
+    x += dummy.activ[2] - dummy.activ[0] + gap
+    for name in order:
+        placed.append((name, cell.place(unit, x, 0.0)))
+        x += unit.activ[2] - unit.activ[0] + gap
+    placed.append(("dummy", cell.place(dummy, x, 0.0)))
+    right = x + dummy.activ[2] - dummy.activ[0]
+
+    ring = cell.ring(-1.5, -1.6, right + 1.5, 7.3)
+
+    for name, p in placed:
+        xg, yg = cell.gate_bar(p)
+        if name == "dummy":
+            cell.vwire(1, xg, yg, ring[3])
+            for s in p.strips():
+                cell.vwire(1, (s[0] + s[2]) / 2, ring[1], s[1] + 0.1, width=0.16)
+            continue
+        drain, gate, source = nets[name]
+        cell.vwire(1, xg, yg, track[gate] + 0.155)
+        cell.via(xg, track[gate], 1, 2)
+        for index in range(len(p.strips())):
+            cell.strip_via(p, index, track[source if index % 2 == 0 else drain])
+
+    left_end, right_end = ring[0] - 1.0, ring[2] + 1.0
+    for net, y in track.items():
+        cell.hwire(2, y, left_end, right_end)
+        cell.pin(2, net, left_end + 0.15 if net.startswith(("rf", "lo")) else right_end - 0.15, y)
+    cell.rect((METAL[1], PIN), ring[0] - 0.13, ring[1] - 0.13, ring[0] + 0.13, ring[1] + 0.13)
+    cell.cell.add(gdstk.Label("vss", (snap(ring[0]), snap(ring[1])), layer=METAL[1], texttype=PIN))
+    return cell
+
+
+CELLS = {"mixer_quad": mixer_quad}
+
+
+def picture(gds, png):
+    import klayout.lay as klay
+
+    view = klay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds)
+    view.load_layer_props(KIT + "/../tech/sg13g2.lyp")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 800, 400)
+
+
+def main():
+    args = sys.argv[1:]
+    if args[0] == "--png":
+        docs, out, names = args[1], args[2], args[3:]
+        for name in names:
+            picture(os.path.join(out, name + ".gds"), os.path.join(docs, "layout_" + name + ".png"))
+        return
+    out, names = args[0], args[1:] or list(CELLS)
+    os.makedirs(out, exist_ok=True)
+    for name in names:
+        layout = Layout(name)
+        cell = CELLS[name](layout)
+        layout.lib.remove(*[c for c in layout.lib.cells if c not in cell.cell.dependencies(True) and c is not cell.cell])
+        layout.lib.write_gds(os.path.join(out, name + ".gds"))
+
+
+if __name__ == "__main__":
+    main()

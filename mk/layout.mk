@@ -1,0 +1,22 @@
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_CELLS := mixer_quad
+GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+.PHONY: gds layout-png
+
+all: gds
+
+gds: $(GDS)
+
+$(BUILD)/layout.stamp: layout/requirements.txt
+	@test -n "$(LAYOUT_PYTHON)" || { echo "layout: PYTHON_EXE, the python with the klayout module, is not set" >&2; exit 1; }
+	$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check -r layout/requirements.txt
+	mkdir -p $(BUILD)
+	touch $@
+
+$(BUILD)/gds/%.gds: layout/draw.py $(BUILD)/layout.stamp
+	$(LAYOUT_PYTHON) layout/draw.py $(BUILD)/gds $*
+
+# pictures for doc/, written from the gds
+layout-png: gds
+	$(LAYOUT_PYTHON) layout/draw.py --png doc $(BUILD)/gds $(LAYOUT_CELLS)
