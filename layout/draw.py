@@ -232,7 +232,109 @@ def mixer_quad(layout):
     return cell
 
 
-CELLS = {"mixer_quad": mixer_quad}
+def device_row(cell, units, y, tracks, ring_box, gap=1.0, well=False):
+    """Places units left to right with their active areas' bottom at y and wires each unit.
+
+    A unit is (device, (drain, gate, source)) or (device, None) for a dummy tied to the ring.
+    Even strips are sources, odd strips drains. Gate nets take a metal1 stub up to their track.
+    """
+    x = 0.0
+    placed = []
+    for device, nets in units:
+        placed.append((nets, cell.place(device, x, y)))
+        x += device.activ[2] - device.activ[0] + gap
+    ring = cell.ring(-1.5, y - 1.6, x - gap + 1.5, ring_box, well=well)
+    for nets, p in placed:
+        xg, yg = cell.gate_bar(p)
+        if nets is None:
+            cell.vwire(1, xg, yg, ring[3])
+            for s in p.strips():
+                cell.vwire(1, (s[0] + s[2]) / 2, ring[1], s[1] + 0.1, width=0.16)
+            continue
+        drain, gate, source = nets
+        cell.vwire(1, xg, yg, tracks[gate] + 0.155)
+        cell.via(xg, tracks[gate], 1, 2)
+        for index in range(len(p.strips())):
+            cell.strip_via(p, index, tracks[source if index % 2 == 0 else drain])
+    return ring
+
+
+def cmfb(layout):
+    cell = Cell(layout, "cmfb")
+    pair = layout.device("pmos", w="14u", l="0.5u", ng=2)
+    pair_dummy = layout.device("pmos", w="7u", l="0.5u", ng=1)
+    tail = layout.device("pmos", w="19.2u", l="0.5u", ng=3)
+    reference = layout.device("pmos", w="6.4u", l="0.5u", ng=1)
+    load = layout.device("pmos", w="23u", l="0.5u", ng=4)
+    bias_dummy = layout.device("pmos", w="6.4u", l="0.5u", ng=1)
+    sink = layout.device("nmos", w="3u", l="0.5u", ng=1)
+
+    # fold mirror, common centroid
+    y_sink = 0.0
+    sinks = [(sink, None), (sink, ("sum", "sum", "vss")), (sink, ("cmc", "sum", "vss")),
+             (sink, ("cmc", "sum", "vss")), (sink, ("sum", "sum", "vss")), (sink, None)]
+    tracks = {"vss": 0.5, "sum": 1.5, "cmc": 2.5}
+    gates_sink = {"sum": 4.3}
+    sink_tracks = {**tracks, **{k + "_g": v for k, v in gates_sink.items()}}
+    ring_sink = device_row(cell, [(d, n and (n[0], n[1] + "_g", n[2])) for d, n in sinks],
+                           y_sink, sink_tracks, y_sink + 5.2)
+
+    # tails and load, the two tails common centroid about the reference
+    y_bias = ring_sink[3] + 2.5
+    a, b = "t1", "t2"
+    bias = [(bias_dummy, None), (tail, (a, "ib", "vdd")), (tail, (b, "ib", "vdd")), (reference, ("ib", "ib", "vdd")),
+            (tail, (b, "ib", "vdd")), (tail, (a, "ib", "vdd")), (load, ("cmc", "cmc", "vdd")), (bias_dummy, None)]
+    bias_tracks = {"vdd": y_bias + 0.8, "t1": y_bias + 2.0, "t2": y_bias + 3.2, "ib": y_bias + 4.4,
+                   "cmc": y_bias + 5.3, "ib_g": y_bias + 7.7, "cmc_g": y_bias + 8.5}
+    ring_bias = device_row(cell, [(d, n and (n[0], n[1] + "_g", n[2])) for d, n in bias],
+                           y_bias, bias_tracks, y_bias + 9.4, well=True)
+
+    # difference pairs against vref, each common centroid
+    y_pair = ring_bias[3] + 2.5
+    pairs = [(pair_dummy, None), (pair, ("sum", "vgp", "t1")), (pair, ("vss", "vref", "t1")),
+             (pair, ("vss", "vref", "t1")), (pair, ("sum", "vgp", "t1")),
+             (pair, ("sum", "vgn", "t2")), (pair, ("vss", "vref", "t2")),
+             (pair, ("vss", "vref", "t2")), (pair, ("sum", "vgn", "t2")), (pair_dummy, None)]
+    pair_tracks = {"t1": y_pair + 1.0, "t2": y_pair + 2.2, "sum": y_pair + 4.0, "vss": y_pair + 5.6,
+                   "vgp": y_pair + 8.3, "vgn": y_pair + 9.1, "vref": y_pair + 9.9}
+    ring_pair = device_row(cell, pairs, y_pair, pair_tracks, y_pair + 10.8, well=True)
+
+    # n-wells over both pmos rows joined, their rings bridged
+    cell.rect(NWELL, ring_bias[0] - 0.65, ring_bias[1] - 0.65, max(ring_bias[2], ring_pair[2]) + 0.65, ring_pair[3] + 0.65)
+    cell.vwire(1, ring_bias[0], ring_bias[3], ring_pair[1], width=0.26)
+
+    # vertical nets in a column to the right, metal3
+    right = max(r[2] for r in (ring_sink, ring_bias, ring_pair)) + 1.5
+    left = -3.0
+    column = {}
+    for index, net in enumerate(["t1", "t2", "sum", "vss", "cmc", "ib"]):
+        column[net] = right + 0.8 * index
+    end = right + 0.8 * len(column)
+    rows = [("sink", sink_tracks), ("bias", bias_tracks), ("pair", pair_tracks)]
+    spans = {}
+    for _, row_tracks in rows:
+        for key, y in row_tracks.items():
+            net = key[:-2] if key.endswith("_g") else key
+            cell.hwire(2, y, left, column.get(net, right - 0.6) + 0.2)
+            if net in column:
+                cell.via(column[net], y, 2, 3)
+                spans.setdefault(net, []).append(y)
+    for net, ys in spans.items():
+        if len(ys) > 1:
+            cell.vwire(3, column[net], min(ys) - 0.2, max(ys) + 0.2)
+
+    # rails onto the rings where the tracks cross them
+    cell.via(ring_sink[0], sink_tracks["vss"], 1, 2)
+    cell.via(ring_bias[0], bias_tracks["vdd"], 1, 2)
+
+    for net, y in [("vss", sink_tracks["vss"]), ("vdd", bias_tracks["vdd"]), ("ib", bias_tracks["ib"]),
+                   ("cmc", bias_tracks["cmc"]), ("vgp", pair_tracks["vgp"]), ("vgn", pair_tracks["vgn"]),
+                   ("vref", pair_tracks["vref"])]:
+        cell.pin(2, net, left + 0.15, y)
+    return cell
+
+
+CELLS = {"mixer_quad": mixer_quad, "cmfb": cmfb}
 
 
 def picture(gds, png):
