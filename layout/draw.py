@@ -265,7 +265,8 @@ def cmfb(layout):
     pair_dummy = layout.device("pmos", w="7u", l="0.5u", ng=1)
     tail = layout.device("pmos", w="19.2u", l="0.5u", ng=3)
     reference = layout.device("pmos", w="6.4u", l="0.5u", ng=1)
-    load = layout.device("pmos", w="23u", l="0.5u", ng=4)
+    # one 23 um finger, as every finger of the ota's output-stage pmos that it mirrors into
+    load = layout.device("pmos", w="23u", l="0.5u", ng=1)
     bias_dummy = layout.device("pmos", w="6.4u", l="0.5u", ng=1)
     sink = layout.device("nmos", w="3u", l="0.5u", ng=1)
 
@@ -283,9 +284,9 @@ def cmfb(layout):
     y_bias = ring_sink[3] + 2.5
     a, b = "t1", "t2"
     bias = [(bias_dummy, None), (tail, (a, "ib", "vdd")), (tail, (b, "ib", "vdd")), (reference, ("ib", "ib", "vdd")),
-            (tail, (b, "ib", "vdd")), (tail, (a, "ib", "vdd")), (load, ("cmc", "cmc", "vdd")), (bias_dummy, None)]
+            (tail, (b, "ib", "vdd")), (tail, (a, "ib", "vdd")), (bias_dummy, None)]
     bias_tracks = {"vdd": y_bias + 0.8, "t1": y_bias + 2.0, "t2": y_bias + 3.2, "ib": y_bias + 4.4,
-                   "cmc": y_bias + 5.3, "ib_g": y_bias + 7.7, "cmc_g": y_bias + 8.5}
+                   "ib_g": y_bias + 7.7}
     ring_bias = device_row(cell, [(d, n and (n[0], n[1] + "_g", n[2])) for d, n in bias],
                            y_bias, bias_tracks, y_bias + 9.4, well=True)
 
@@ -299,18 +300,25 @@ def cmfb(layout):
                    "vgp": y_pair + 8.3, "vgn": y_pair + 9.1, "vref": y_pair + 9.9}
     ring_pair = device_row(cell, pairs, y_pair, pair_tracks, y_pair + 10.8, well=True)
 
-    # n-wells over both pmos rows joined, their rings bridged
-    cell.rect(NWELL, ring_bias[0] - 0.65, ring_bias[1] - 0.65, max(ring_bias[2], ring_pair[2]) + 0.65, ring_pair[3] + 0.65)
+    # mirror into the ota's output stage
+    y_load = ring_pair[3] + 2.5
+    loads = [(load, None), (load, ("cmc", "cmc_g", "vdd")), (load, None)]
+    load_tracks = {"vdd": y_load + 0.8, "cmc": y_load + 2.0, "cmc_g": y_load + 24.3}
+    ring_load = device_row(cell, loads, y_load, load_tracks, y_load + 25.2, well=True)
+
+    # n-wells over the pmos rows joined, their rings bridged
+    cell.rect(NWELL, ring_bias[0] - 0.65, ring_bias[1] - 0.65, max(ring_bias[2], ring_pair[2]) + 0.65, ring_load[3] + 0.65)
     cell.vwire(1, ring_bias[0], ring_bias[3], ring_pair[1], width=0.26)
+    cell.vwire(1, ring_pair[0], ring_pair[3], ring_load[1], width=0.26)
 
     # vertical nets in a column to the right, metal3
-    right = max(r[2] for r in (ring_sink, ring_bias, ring_pair)) + 1.5
+    right = max(r[2] for r in (ring_sink, ring_bias, ring_pair, ring_load)) + 1.5
     left = -3.0
     column = {}
     for index, net in enumerate(["t1", "t2", "sum", "vss", "cmc", "ib"]):
         column[net] = right + 0.8 * index
     end = right + 0.8 * len(column)
-    rows = [("sink", sink_tracks), ("bias", bias_tracks), ("pair", pair_tracks)]
+    rows = [("sink", sink_tracks), ("bias", bias_tracks), ("pair", pair_tracks), ("load", load_tracks)]
     spans = {}
     for _, row_tracks in rows:
         for key, y in row_tracks.items():
@@ -326,9 +334,10 @@ def cmfb(layout):
     # rails onto the rings where the tracks cross them
     cell.via(ring_sink[0], sink_tracks["vss"], 1, 2)
     cell.via(ring_bias[0], bias_tracks["vdd"], 1, 2)
+    cell.via(ring_load[0], load_tracks["vdd"], 1, 2)
 
     for net, y in [("vss", sink_tracks["vss"]), ("vdd", bias_tracks["vdd"]), ("ib", bias_tracks["ib"]),
-                   ("cmc", bias_tracks["cmc"]), ("vgp", pair_tracks["vgp"]), ("vgn", pair_tracks["vgn"]),
+                   ("cmc", load_tracks["cmc"]), ("vgp", pair_tracks["vgp"]), ("vgn", pair_tracks["vgn"]),
                    ("vref", pair_tracks["vref"])]:
         cell.pin(2, net, left + 0.15, y)
     return cell

@@ -13,11 +13,7 @@ xdac vgp vgn sign m5 m4 m3 m2 m1 m0 done idn idp vdd vss idac
 xcmp outp outn strobe cmp cmpb vdd vss strongarm
 xbias vicm ibo ibc ils idn idp srvo srvi vdd vss bias
 
-* wire loads
-cwlo1 lo1 vss 60f
-cwlo2 lo2 vss 60f
-cwrfp rfqp vss 40f
-cwrfn rfqn vss 40f
+* wire loads on nets that reach undrawn blocks
 cwvgp vgp vss 50f
 cwvgn vgn vss 50f
 cwop outp vss 40f

@@ -9,5 +9,4 @@ cwvgp vgp vss 30f
 cwvgn vgn vss 30f
 cwop otap vss 20f
 cwon otan vss 20f
-cwcm cmci vss 10f
 .ends tia
