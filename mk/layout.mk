@@ -20,3 +20,16 @@ $(BUILD)/gds/%.gds: layout/draw.py $(BUILD)/layout.stamp
 # pictures for doc/, written from the gds
 layout-png: gds
 	$(LAYOUT_PYTHON) layout/draw.py --png doc $(BUILD)/gds $(LAYOUT_CELLS)
+
+# magic's netlist with parallel fingers merged, which the channel's benches simulate
+EXTRACTED := $(addprefix $(BUILD)/extracted/,$(addsuffix .merged.spice,$(LAYOUT_CELLS)))
+
+all: extracted
+
+.PHONY: extracted
+
+extracted: $(EXTRACTED)
+
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/gds/%.gds spice/%.spice extract/merge.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) extract/merge.py $(BUILD)/extracted/$*.spice $@
