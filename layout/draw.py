@@ -13,9 +13,10 @@ import gdstk
 import klayout.db as kdb
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+ACTIV, GATPOLY, CONT, PSD, NWELL, MIM = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (36, 0)
 METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67}
 VIA = {1: 19, 2: 29, 3: 49, 4: 66}
+TOPVIA, TOPMETAL = (125, 0), (126, 0)
 PIN = 2
 GRID = 0.005
 
@@ -64,8 +65,12 @@ class Layout:
                 strips = sorted(boxes)
             elif (info.layer, info.datatype) == GATPOLY:
                 gates = sorted(boxes)
-            elif (info.layer, info.datatype) == ACTIV:
+            elif (info.layer, info.datatype) == ACTIV and boxes:
                 activ = boxes[0]
+        # a mim cap has no active area, so its mim layer takes that place
+        if activ is None:
+            activ = kdb.Region(pcell.begin_shapes_rec(self.kit.layer(*MIM))).bbox()
+            activ = (activ.left * 1e-3, activ.bottom * 1e-3, activ.right * 1e-3, activ.top * 1e-3)
         self.lib.add(cell)
         device = Device(cell, strips, gates, activ)
         self.devices[key] = device
@@ -187,6 +192,40 @@ class Placed:
         return self._move(self.device.activ)
 
 
+def row(cell, y, units, tracks, gates, rail, right, well):
+    """Devices in their own tap ring: strips on metal2 tracks over the active area, gates on
+    tracks above, rail strips straight down to the ring. Returns the ring and the tracks."""
+    base = y + 1.6
+    placed, x = [], 0.0
+    for nets, device in units:
+        placed.append((nets, cell.place(device, x, base)))
+        x += device.activ[2] - device.activ[0] + 1.0
+    top = base + max(p.activ()[3] - p.activ()[1] for _, p in placed)
+    gate_y = {net: top + 1.0 + 0.65 * i for i, net in enumerate(gates)}
+    ring = cell.ring(-1.5, y, right, gate_y[gates[-1]] + 0.9, well=well)
+    used = {(rail, ring[1]): ring[2]}
+    cell.via(ring[2], ring[1], 1, 2)
+
+    for (drain, gate, source), p in placed:
+        xg, yg = cell.gate_bar(p)
+        if gate == rail:
+            cell.vwire(1, xg, yg, ring[3])
+        else:
+            cell.vwire(1, xg, yg, gate_y[gate] + 0.155)
+            cell.via(xg, gate_y[gate], 1, 2)
+            key = (gate, gate_y[gate])
+            used[key] = min(xg, used.get(key, xg))
+        for index, s in enumerate(p.strips()):
+            net = source if index % 2 == 0 else drain
+            if net == rail:
+                cell.vwire(1, (s[0] + s[2]) / 2, ring[1], s[1] + 0.1, width=0.16)
+                continue
+            key = (net, base + tracks[net])
+            xs = cell.strip_via(p, index, key[1])
+            used[key] = min(xs, used.get(key, xs))
+    return ring, [(net, at, xs) for (net, at), xs in used.items()]
+
+
 def mixer_quad(layout):
     cell = Cell(layout, "mixer_quad")
     unit = layout.device("nmos", w="16u", l="0.13u", ng=4)
@@ -232,7 +271,131 @@ def mixer_quad(layout):
     return cell
 
 
-CELLS = {"mixer_quad": mixer_quad}
+def ota(layout):
+    cell = Cell(layout, "ota")
+
+    def unit(kind, w, l, ng=1):
+        return layout.device(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+
+    def alternate(a, b, count):
+        return [a if i % 2 == 0 else b for i in range(count)]
+
+    # nmos rows, bottom up, each unit as (drain, gate, source) and device
+    sense = unit("nmos", 8, 0.5, 4)
+    switch = unit("nmos", 2, 0.13)
+    sink = unit("nmos", 8, 0.5, 2)
+    trim = unit("nmos", 4, 0.5, 2)
+    nmos_rows = [
+        # second stage and mode inverter
+        (alternate((("outp", "xp", "vss"), sense), (("outn", "xn", "vss"), sense), 10)
+         + [(("calb", "cal", "vss"), unit("nmos", 1, 0.13))],
+         {"calb": 0.35, "outp": 0.95, "outn": 1.55}, ["xp", "xn", "cal"]),
+        # compensation switches
+        ([(("sp", "calb", "fp"), unit("nmos", 10, 0.13, 2)), (("sn", "calb", "fn"), unit("nmos", 10, 0.13, 2)),
+          (("sp", "done", "hm"), switch), (("hm", "cal", "sn"), switch)],
+         {"sp": 0.35, "hm": 0.95, "sn": 1.55, "fp": 2.3, "fn": 3.0}, ["calb", "done", "cal"]),
+        # local common-mode loop
+        ([(("sd", "xp", "vss"), unit("nmos", 1, 0.5)), (("sd", "xn", "vss"), unit("nmos", 1, 0.5)),
+          (("vnx", "vnd", "vss"), unit("nmos", 4, 0.5, 2)), (("vnd", "vcs", "vnx"), sink)],
+         {"sd": 0.5, "vnx": 1.3, "vnd": 2.1}, ["xp", "xn", "vnd", "vcs"]),
+        # sink reference and cascode bias
+        ([(("vcs", "vcs", "vcx"), unit("nmos", 16, 0.5, 4)), (("vsf", "vcs", "vsx"), sink),
+          (("vsx", "vsf", "vss"), sink), (("vpc", "vsf", "vss"), sink), (("vcx", "vcs", "vss"), unit("nmos", 1, 0.7))],
+         {"vcx": 0.45, "vcs": 1.2, "vsf": 1.95, "vsx": 2.7, "vpc": 3.45}, ["vcs", "vsf"]),
+        # cascodes
+        (alternate((("xn", "vcs", "fn"), sink), (("xp", "vcs", "fp"), sink), 8),
+         {"fn": 0.5, "fp": 1.3, "xn": 2.1, "xp": 2.9}, ["vcs"]),
+        # fold sinks
+        (alternate((("fn", "vsf", "vss"), sink), (("fp", "vsf", "vss"), sink), 8)
+         + alternate((("fn", "vnd", "vss"), trim), (("fp", "vnd", "vss"), trim), 6),
+         {"fn": 0.5, "fp": 1.4}, ["vsf", "vnd"]),
+    ]
+
+    # pmos rows, bottom up, the input pair as ABBA three times between dummies
+    mirror = unit("pmos", 12.66, 0.5, 2)
+    half = unit("pmos", 15, 0.3, 3)
+    cascode = unit("pmos", 10, 0.3, 2)
+    load = unit("pmos", 46, 0.5, 2)
+    dummy = (("vdd", "vdd", "vdd"), unit("pmos", 5, 0.3))
+    pair = [(("fn", "inn", "tail"), half), (("fp", "inp", "tail"), half)]
+    pmos_rows = [
+        # mirror, cascode bias and mode inverter
+        ([(("sd", "sd", "vdd"), unit("pmos", 6, 0.2)), (("vnd", "sd", "vdd"), unit("pmos", 6, 0.2)),
+          (("vpx", "vpc", "vdd"), unit("pmos", 2, 0.6)), (("calb", "cal", "vdd"), unit("pmos", 2, 0.13))],
+         {"vpx": 0.45, "calb": 1.3, "sd": 2.5, "vnd": 3.5}, ["sd", "vpc", "cal"]),
+        # load cascodes
+        ([(("vpc", "vpc", "vpx"), unit("pmos", 15, 0.3, 3))]
+         + alternate((("xn", "vpc", "ln"), cascode), (("xp", "vpc", "lp"), cascode), 6),
+         {"ln": 0.5, "lp": 1.3, "xn": 2.1, "xp": 2.9, "vpc": 3.7, "vpx": 4.5}, ["vpc"]),
+        # input pair
+        ([dummy] + [pair[i] for i in (0, 1, 1, 0) * 3] + [dummy],
+         {"tail": 0.6, "fn": 1.5, "fp": 2.4}, ["inn", "inp"]),
+        # reference, tail and load sources
+        ([(("ib", "ib", "vdd"), mirror), (("vsf", "ib", "vdd"), mirror), (("vcs", "ib", "vdd"), mirror)]
+         + alternate((("ln", "ib", "vdd"), mirror), (("lp", "ib", "vdd"), mirror), 4)
+         + [(("tail", "ib", "vdd"), unit("pmos", 37.98, 0.5, 6))] * 4,
+         {"ib": 0.6, "vsf": 1.5, "vcs": 2.4, "ln": 3.3, "lp": 4.2, "tail": 5.1}, ["ib"]),
+        # second stage loads
+        (alternate((("outp", "cmc", "vdd"), load), (("outn", "cmc", "vdd"), load), 10),
+         {"outp": 1.0, "outn": 2.0}, ["cmc"]),
+    ]
+
+    # rings share their edges, one width for all
+    right = max(sum(d.activ[2] - d.activ[0] + 1.0 for _, d in units) for units, _, _ in nmos_rows + pmos_rows) + 0.5
+    y, tracks = 0.0, []
+    for rows, rail, well in ((nmos_rows, "vss", False), (pmos_rows, "vdd", True)):
+        for units, track_y, gates in rows:
+            ring, found = row(cell, y, units, track_y, gates, rail, right, well)
+            tracks += found
+            y = ring[3] - 0.25
+        y = ring[3] + 0.25 + 1.5
+
+    # compensation caps stacked right of the channel, each pair's top plates joined in its gap
+    nets = list(dict.fromkeys(net for net, _, _ in tracks))
+    column = {net: right + 2.0 + 0.7 * i for i, net in enumerate(nets)}
+    x = right + 2.0 + 0.7 * len(nets) + 3.0
+    small, large = unit("cmim", 13.9, 13.9), unit("cmim", 40, 40)
+    gap = 6.0
+    caps = [(large, "sp"), (small, "fp"), (small, "fn"), (large, "sn")]
+    bottoms, y = [], 0.0
+    for device, plate in caps:
+        cell.place(device, x, y)
+        size = device.activ[2] - device.activ[0]
+        yc = y + size / 2
+        cell.rect((METAL[5], 0), x - 2.6, yc - 0.5, x - 0.5, yc + 0.5)
+        cell.via(x - 2.2, yc, 4, 5)
+        tracks.append((plate, yc, None))
+        bottoms.append((y, y + size))
+        y += size + gap
+    for lower, upper, net in ((0, 1, "outp"), (2, 3, "outn")):
+        middle = bottoms[lower][1] + gap / 2
+        cell.rect(TOPMETAL, x + 5.0, bottoms[lower][1] - 2.0, x + 9.0, bottoms[upper][0] + 2.0)
+        cell.rect(TOPMETAL, x + 1.0, middle - 0.82, x + 9.0, middle + 0.82)
+        cell.rect(TOPVIA, x + 1.59, middle - 0.21, x + 2.01, middle + 0.21)
+        cell.rect((METAL[5], 0), x - 2.6, middle - 0.31, x + 2.11, middle + 0.31)
+        cell.via(x - 2.2, middle, 4, 5)
+        tracks.append((net, middle, None))
+
+    # metal3 columns, one per net, fed by the row tracks on metal2 and the caps on metal4
+    span = {}
+    for net, at, xs in tracks:
+        if xs is None:
+            cell.hwire(4, at, column[net], x - 2.2)
+            cell.via(column[net], at, 3, 4)
+        else:
+            cell.hwire(2, at, xs - 0.15, column[net])
+            cell.via(column[net], at, 2, 3)
+        low, high = span.get(net, (at, at))
+        span[net] = (min(low, at), max(high, at))
+    for net, (low, high) in span.items():
+        if high > low:
+            cell.vwire(3, column[net], low, high)
+    for net in ("inp", "inn", "outp", "outn", "cmc", "cal", "done", "ib", "vdd", "vss"):
+        cell.pin(3, net, column[net], span[net][1])
+    return cell
+
+
+CELLS = {"mixer_quad": mixer_quad, "ota": ota}
 
 
 def picture(gds, png):

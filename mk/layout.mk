@@ -1,5 +1,5 @@
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
-LAYOUT_CELLS := mixer_quad
+LAYOUT_CELLS := mixer_quad ota
 GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 .PHONY: gds layout-png
