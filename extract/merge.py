@@ -52,7 +52,7 @@ def merge(lines):
             continue
         g = groups[item]
         extra = " ".join(f"{k}={v}" for k, v in g["rest"].items() if k not in ("w", "l", "ng", "ad", "as", "pd", "ps"))
-        text.append(f"{g['name']} {g['d']} {g['g']} {g['s']} {g['b']} {g['model']} w={g['w'] * 1e6:.4g}u l={g['l']} "
+        text.append(f"{g['name']} {g['d']} {g['g']} {g['s']} {g['b']} {g['model']} w={g['w'] * 1e6:.6g}u l={g['l']} "
                     f"ng={g['ng']} ad={g['ad']:.5g} as={g['as']:.5g} pd={g['pd']:.5g} ps={g['ps']:.5g} {extra}".rstrip() + "\n")
     return text
 

@@ -1,5 +1,5 @@
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
-LAYOUT_CELLS := mixer_quad cmfb
+LAYOUT_CELLS := mixer_quad ota cmfb
 GDS := $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 .PHONY: gds layout-png
