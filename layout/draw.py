@@ -196,7 +196,9 @@ def row(cell, y, units, tracks, gates, rail, right, well):
     """Devices in their own tap ring: strips on metal2 tracks over the active area, gates on
     tracks above, rail strips straight down to the ring. Returns the ring and the tracks."""
     base = y + 1.6
-    placed, x = [], 0.0
+    # units sit at the right end, next to the column channel, so that short rows have short tracks
+    placed = []
+    x = right - 0.5 - sum(device.activ[2] - device.activ[0] + 1.0 for _, device in units)
     for nets, device in units:
         placed.append((nets, cell.place(device, x, base)))
         x += device.activ[2] - device.activ[0] + 1.0
@@ -400,22 +402,22 @@ def ota(layout):
         # second stage and mode inverter
         (alternate((("outp", "xp", "vss"), sense), (("outn", "xn", "vss"), sense), 10)
          + [(("calb", "cal", "vss"), unit("nmos", 1, 0.13))],
-         {"calb": 0.35, "outp": 0.95, "outn": 1.55}, ["xp", "xn", "cal"]),
+         {"calb": 0.35, "outp": 0.95, "outn": 1.55}, ["xp", "cal", "xn"]),
         # compensation switches
         ([(("sp", "calb", "fp"), unit("nmos", 10, 0.13, 2)), (("sn", "calb", "fn"), unit("nmos", 10, 0.13, 2)),
           (("sp", "done", "hm"), switch), (("hm", "cal", "sn"), switch)],
-         {"sp": 0.35, "hm": 0.95, "sn": 1.55, "fp": 2.3, "fn": 3.0}, ["calb", "done", "cal"]),
+         {"sp": 0.35, "hm": 0.95, "sn": 1.55, "fp": 2.5, "fn": 4.2}, ["calb", "done", "cal"]),
         # local common-mode loop
         ([(("sd", "xp", "vss"), unit("nmos", 1, 0.5)), (("sd", "xn", "vss"), unit("nmos", 1, 0.5)),
           (("vnx", "vnd", "vss"), unit("nmos", 4, 0.5, 2)), (("vnd", "vcs", "vnx"), sink)],
-         {"sd": 0.5, "vnx": 1.3, "vnd": 2.1}, ["xp", "xn", "vnd", "vcs"]),
+         {"sd": 0.5, "vnx": 1.3, "vnd": 2.1}, ["xp", "vnd", "xn", "vcs"]),
         # sink reference and cascode bias
         ([(("vcs", "vcs", "vcx"), unit("nmos", 16, 0.5, 4)), (("vsf", "vcs", "vsx"), sink),
           (("vsx", "vsf", "vss"), sink), (("vpc", "vsf", "vss"), sink), (("vcx", "vcs", "vss"), unit("nmos", 1, 0.7))],
          {"vcx": 0.45, "vcs": 1.2, "vsf": 1.95, "vsx": 2.7, "vpc": 3.45}, ["vcs", "vsf"]),
         # cascodes
         (alternate((("xn", "vcs", "fn"), sink), (("xp", "vcs", "fp"), sink), 8),
-         {"fn": 0.5, "fp": 1.3, "xn": 2.1, "xp": 2.9}, ["vcs"]),
+         {"xn": 0.5, "fn": 1.3, "fp": 2.5, "xp": 3.3}, ["vcs"]),
         # fold sinks
         (alternate((("fn", "vsf", "vss"), sink), (("fp", "vsf", "vss"), sink), 8)
          + alternate((("fn", "vnd", "vss"), trim), (("fp", "vnd", "vss"), trim), 6),
@@ -437,10 +439,10 @@ def ota(layout):
         # load cascodes
         ([(("vpc", "vpc", "vpx"), unit("pmos", 15, 0.3, 3))]
          + alternate((("xn", "vpc", "ln"), cascode), (("xp", "vpc", "lp"), cascode), 6),
-         {"ln": 0.5, "lp": 1.3, "xn": 2.1, "xp": 2.9, "vpc": 3.7, "vpx": 4.5}, ["vpc"]),
+         {"xn": 0.5, "ln": 1.3, "vpc": 2.1, "vpx": 2.9, "lp": 3.7, "xp": 4.5}, ["vpc"]),
         # input pair
         ([dummy] + [pair[i] for i in (0, 1, 1, 0) * 3] + [dummy],
-         {"tail": 0.6, "fn": 1.5, "fp": 2.4}, ["inn", "inp"]),
+         {"fn": 0.6, "tail": 1.8, "fp": 3.0}, ["inn", "inp"]),
         # reference, tail and load sources
         ([(("ib", "ib", "vdd"), mirror), (("vsf", "ib", "vdd"), mirror), (("vcs", "ib", "vdd"), mirror)]
          + alternate((("ln", "ib", "vdd"), mirror), (("lp", "ib", "vdd"), mirror), 4)
@@ -462,7 +464,16 @@ def ota(layout):
         y = ring[3] + 0.25 + 1.5
 
     # compensation caps stacked right of the channel, each pair's top plates joined in its gap
-    nets = list(dict.fromkeys(net for net, _, _ in tracks))
+    # two quiet columns between the halves of each differential net, xp and xn nearest the rows,
+    # because the receive loop loses its margin at fast_cold with 60 fF more on each
+    halves = [("xp", "xn"), ("fp", "fn"), ("outp", "outn"), ("lp", "ln"), ("sp", "sn"), ("inp", "inn")]
+    paired = [net for pair in halves for net in pair]
+    quiet = [net for net in dict.fromkeys(net for net, _, _ in tracks) if net not in paired]
+    nets = []
+    for plus, minus in halves:
+        nets += [plus] + quiet[:2] + [minus]
+        quiet = quiet[2:]
+    nets += quiet
     column = {net: right + 2.0 + 0.7 * i for i, net in enumerate(nets)}
     x = right + 2.0 + 0.7 * len(nets) + 3.0
     small, large = unit("cmim", 13.9, 13.9), unit("cmim", 40, 40)

@@ -4,9 +4,7 @@ xcmfb vgp vgn vicm cmco ib_cmfb vdd vss cmfb
 xfb vgp vgn outp outn cal done vdd vss tia_fb
 xls vgp vgn ils vdd vss lvl_shift
 
-* wire loads
+* wire loads on nets that reach undrawn blocks
 cwvgp vgp vss 30f
 cwvgn vgn vss 30f
-cwop otap vss 20f
-cwon otan vss 20f
 .ends tia
