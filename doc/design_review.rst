@@ -40,8 +40,8 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R6
      - Constant-gm currents move the DAC step and the output common mode.
      - minor
-     - A V-to-I servo forces 0.2925 vdd across four R_F units, and the DAC and level-shift currents are mirrored from it. Its DC loop gain is only about 10 (19.7 dB at slow_cold), so its error moves with the corner, and the MSB step runs from 276 mV at slow_cold to 386 mV at fast_cold, over the 370 mV row (failure note "MSB step over the corners").
-     - loop, pm_ref; step, msb_step (pending at fast_cold).
+     - A V-to-I servo forces 0.2925 vdd across four R_F units, and the DAC and level-shift currents are mirrored from it. Its DC loop gain is only about 10 (19.7 dB at slow_cold), which leaves ``vs`` 4.2 to 4.7 % low at every corner. The MSB step first ran from 276 mV at slow_cold to 386 mV at fast_cold, because the DAC's mirrors copied at unequal drain voltages. With cascodes on the fold and on the DAC's NMOS reference it runs from 280.5 to 358.2 mV (failure note "MSB step over the corners").
+     - loop, pm_ref; step, msb_step.
    * - R7
      - Supply budget low.
      - minor

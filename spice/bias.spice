@@ -1,4 +1,4 @@
-.subckt bias vicm ib_ota ib_cmfb ils idn idp sg_o sg_i vdd vss
+.subckt bias vicm ib_ota ib_cmfb ils idn idp vcn sg_o sg_i vdd vss
 
 * constant-gm core
 xm1 nb nb vss vss sg13_lv_nmos w=10u l=2u ng=2 $ 10 uA near gm/id 14
@@ -39,10 +39,22 @@ xrr3 r2 r3 vss rppd w=1u l=10.24u $ r_f unit
 xrr4 r3 vss vss rppd w=1u l=10.24u $ r_f unit
 
 * ratio-metric outputs
-xmpr pr pr vdd vdd sg13_lv_pmos w=25u l=1u ng=4 $ 32.5 uA at gm/id 10
-xmls ils pr vdd vdd sg13_lv_pmos w=25u l=1u ng=4 $ 32.5 uA to the level shift
-xmdn idn pr vdd vdd sg13_lv_pmos w=12.5u l=1u ng=2 $ 16.25 uA to the dac sinks
-xmdp dq pr vdd vdd sg13_lv_pmos w=12.5u l=1u ng=2 $ 16.25 uA folded for the dac sources
-xmnd dq dq vss vss sg13_lv_nmos w=15u l=2u ng=2 $ 16.25 uA near gm/id 14
-xmns idp dq vss vss sg13_lv_nmos w=15u l=2u ng=2 $ pulls 16.25 uA from the dac sources
+xmpr pr pr vdd vdd sg13_lv_pmos w=50u l=2u ng=8 $ 32.5 uA at gm/id 10, l = 2 um halves the copies' drain-voltage error
+xmls ils pr vdd vdd sg13_lv_pmos w=50u l=2u ng=8 $ 32.5 uA to the level shift
+xmdn idn pr vdd vdd sg13_lv_pmos w=25.9u l=2u ng=4 $ 16.8 uA to the dac sinks, 3.5 percent over half to centre the msb step
+xmdp dq pr vdd vdd sg13_lv_pmos w=25.9u l=2u ng=4 $ matches xmdn, folded for the dac sources
+
+* Fold mirror with its drains held level by cascodes. Without them the output drain sits at the dac's
+* pmos reference, up to 0.5 V above the diode, and the fold gave 7 to 23 percent too much current.
+xrq dq dg vss rppd w=1u l=34.1u $ 9 kohm, cascode gates 0.15 V above the mirror gates
+xmnc dg dq dx vss sg13_lv_nmos w=15u l=1u ng=2 $ gm/id 17, mirror drains near 0.15 V
+xmnd dx dg vss vss sg13_lv_nmos w=15u l=2u ng=2 $ 16.8 uA near gm/id 14
+xmns ix dg vss vss sg13_lv_nmos w=15u l=2u ng=2 $ matches xmnd
+xmnsc idp dq ix vss sg13_lv_nmos w=15u l=1u ng=2 $ matches xmnc, pulls 16.8 uA from the dac sources
+
+* Gate of the dac's nmos reference cascode, so that the reference drain sits near the array drains at
+* the virtual ground. The cell current moves about 0.5 percent for every 10 mV of drain voltage.
+xmcv vcn pr vdd vdd sg13_lv_pmos w=12.5u l=2u ng=2 $ 8 uA, a quarter of xmpr
+xmcd vcn vcn cs vss sg13_lv_nmos w=5u l=0.5u ng=2 $ half of the dac reference cascode at half its current
+xrc cs vss vss rppd w=0.5u l=59.6u $ 31 kohm, cs at 0.2 vdd because the servo current scales as vdd over rppd
 .ends bias

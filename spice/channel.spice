@@ -9,9 +9,9 @@ xlop lop lo1 vdd vss lo_buf
 xlon lon lo2 vdd vss lo_buf
 xmix rfqp rfqn lo1 lo2 vgp vgn vss mixer_quad
 xtia vgp vgn outp outn otap otan cmco cmci cal done vicm ibo ibc ils vdd vss tia
-xdac vgp vgn sign m5 m4 m3 m2 m1 m0 done idn idp vdd vss idac
+xdac vgp vgn sign m5 m4 m3 m2 m1 m0 done idn idp vcn vdd vss idac
 xcmp outp outn strobe cmp cmpb vdd vss strongarm
-xbias vicm ibo ibc ils idn idp srvo srvi vdd vss bias
+xbias vicm ibo ibc ils idn idp vcn srvo srvi vdd vss bias
 
 * wire loads
 cwlo1 lo1 vss 60f
@@ -24,6 +24,7 @@ cwop outp vss 40f
 cwon outn vss 40f
 cwdn idn vss 20f
 cwdp idp vss 20f
+cwcn vcn vss 20f
 cwls ils vss 20f
 cwvi vicm vss 30f
 .ends channel_open

@@ -1,8 +1,9 @@
 * idac
-.subckt idac vgp vgn sign m5 m4 m3 m2 m1 m0 done irefn irefp vdd vss
+.subckt idac vgp vgn sign m5 m4 m3 m2 m1 m0 done irefn irefp ncas vdd vss
 
 * reference diodes, 18 half-unit fingers each
-xrefn irefn irefn vss vss sg13_lv_nmos w=17.19u l=2u ng=18   $ fingers 4.5 percent narrower than the array cells, whose drains sit lower
+xrefn dn irefn vss vss sg13_lv_nmos w=18u l=2u ng=18         $ 18 half-unit fingers like the array cells
+xcasn irefn ncas dn vss sg13_lv_nmos w=10u l=0.5u ng=4        $ gm/id 17, holds the reference drain near the array drains, 0.2 vdd
 xrefp irefp irefp vdd vdd sg13_lv_pmos w=18.18u l=2u ng=18   $ fingers 1 percent wider than the array cells, whose drains sit lower
 xcdn irefn vss cap_cmim w=50u l=50u                          $ 3.75 pF holds the mirror gate above 10 MHz
 xcdp irefp vdd cap_cmim w=50u l=50u                          $ 3.75 pF holds the mirror gate above 10 MHz

@@ -21,7 +21,7 @@ Every device is sg13_lv MOS, cap_cmim or rppd, at 1.2 V (1.08 to 1.32 V) from -4
 
 ## Results
 
-All figures come from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the behavioural model is not built. Unless a row says otherwise, they come from one full `signoff run signoff/tune_null.toml` (the CI run of this revision) at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`.
+All figures come from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the behavioural model is not built. Unless a row says otherwise, they come from one full `signoff run signoff/tune_null.toml` (the CI run of this revision) at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`. The bias and the DAC's references changed after that run (failure note "MSB step over the corners"). The two step rows come from the step bench on the changed circuit, and the calibrate figures have not been run on it.
 
 | figure | limit | worst | range | status |
 |---|---|---|---|---|
@@ -40,8 +40,8 @@ All figures come from the schematic with estimated wire loads. Nothing is drawn 
 | CMFB margin, worse mode | 45 deg | 57.0 deg (fast_cold) | 57.0 to 65.8 deg | met |
 | V-to-I servo margin | 45 deg | 92.2 deg (fast_cold) | 92.2 to 95.9 deg | met |
 | loaded DC gain of the OTA | 60 dB (project row) | 66.0 dB (slow_hot) | 66.0 to 76.0 dB | met |
-| MSB step, calibration mode, LO running | 270 to 370 mV (project row) | 386.2 mV (fast_cold) | 275.8 to 386.2 mV | missed at fast_cold, pending |
-| MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 2.75 mV (slow_hot) | 1.13 to 2.75 mV | missed at slow_hot, pending |
+| MSB step, calibration mode, LO running | 270 to 370 mV (project row) | 358.2 mV (fast_cold) | 280.5 to 358.2 mV, step bench run alone at each corner after the DAC reference fix | met |
+| MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 2.74 mV (slow_hot) | 1.15 to 2.74 mV, step bench run alone at each corner after the DAC reference fix | missed at slow_hot, pending |
 | output shift between modes at a fixed code, 10 samples | 3 mV (project row) | 0.0003 mV | under 0.001 mV | met |
 | start-up after a 10 us supply ramp | 2 us | 0 us | settled as the ramp ends | met |
 | calibration step time constant, LO running | | 6.97 ns (slow_cold) | 4.42 to 6.97 ns | printed as tau_ns |
@@ -94,7 +94,7 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Veril
 |---|---|
 | `spice/` | one leaf cell a file (lo_buf, mixer_quad, rf_cap, ota, cmfb, tia_fb, lvl_shift, idac, strongarm, clk_buf, bias) and the levels tia, channel, sar_logic and tune_null |
 | `rtl/` | `sar_trim.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks: calibrate, step, gain, hd3, loop, modes, noise, startup, and `include/` with the pieces they share |
+| `benches/` | ngspice decks: calibrate, step, step_op, gain, hd3, loop, modes, noise, startup, and `include/` with the pieces they share |
 | `meas/` | measurement code that the benches run on their raw files |
 | `sizing/` | the gm/ID sweep |
 | `signoff/` | the sign-off configuration, the copies of the locked limits, the pending list, and `crossed/` for the crossed corners |
