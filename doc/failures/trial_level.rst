@@ -1,4 +1,50 @@
 Trial error against an unsettled level
 ======================================
 
-The step bench first read the trial error against the output 160 ns after the step. That suited the 47 ns tracking tail of 1.15 kohm, which gave 2.91 mV at slow_hot, but once the tracking resistors were doubled to 2.3 kohm the tail lasted about 100 ns and was still moving at 160 ns, so the figure fell to 2.17 mV while the error itself had hardly changed. ``meas.step`` now extrapolates the final level from three readings spaced over the second half of the window, where the fast loop has settled, as the sum of the tail's geometric series. On the same raw files the trial error is 2.75 mV at slow_hot, 1.81 to 1.85 mV at typ and slow_cold and 1.13 mV at fast_cold (step bench in the CI run, schematic). The slow_hot row is missed, after two attempts (1.15 and 2.3 kohm), and stays on the pending list. The tail is the output's current into C_F through the tracking path, so the next attempt is a tracking path that draws less of each step, not a longer window.
+The step bench first read the trial error against the output 160 ns after the step. That suited the 47 ns tracking tail of 1.15 kohm, which gave 2.91 mV at slow_hot, but once the tracking resistors were doubled to 2.3 kohm the tail lasted about 100 ns and was still moving at 160 ns, so the figure fell to 2.17 mV while the error itself had hardly changed. ``meas.step`` now extrapolates the final level from three readings spaced over the second half of the window, where the fast loop has settled, as the sum of the tail's geometric series. On the same raw files the trial error is 2.75 mV at slow_hot, 1.81 to 1.85 mV at typ and slow_cold and 1.13 mV at fast_cold (step bench in the CI run, schematic). The slow_hot row was missed after two attempts (1.15 and 2.3 kohm). The tail is the output's current into C_F through the tracking path, so the third attempt keeps that path and returns its differential current to the outputs.
+
+Every charge that C_F takes during the search enters through its output plate, so no drive of the open plates (a follower, for instance) can track the output without the output supplying that charge. A follower on each plate's return, in a scratch deck, cut the trial error to 1.32 mV at slow_hot but also took C_F off the output common mode, and pm_cm fell from 57.0 to 46.1 deg at fast_cold.
+
+``tia_fb`` now has a degenerated NMOS pair (``xma``, ``xmb``) whose gates are AC coupled to the two ends of the tracking path (``tkp``, ``tkn``). Each drain sits on the opposite output and sinks the differential tracking current, so the OTA sees only the fast part of each step. The common mode passes through the pair's tails and still loads the output, which raises pm_cm. The pair and its bias replica draw about 250 uA in both modes, so the DC current difference between modes is unchanged. The tracking path itself, and so C_F's lag at ``done``, is as before. A series 5.2 kohm and 0.6 pF at each gate roll the pair off near 50 MHz, which keeps pm_cal within 1.8 deg of its old value. The gate coupling has a 4 us time constant. With 1 us the pair gave up its share during the run, the output crept by 0.026 mV every 30 ns after the tail had gone, and ``meas.step`` refused to extrapolate a level that was not settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - with the pair
+     - bench and corner
+   * - trial_error_mv
+     - 2.75
+     - 1.16 to 1.19
+     - step, slow_hot
+   * - trial_error_mv
+     - 1.81 to 1.85
+     - 0.35 to 0.50
+     - step, typ
+   * - trial_error_mv
+     - 1.13
+     - 0.02
+     - step, fast_cold
+   * - msb_step_mv
+     - 282.7
+     - 280.1
+     - step, slow_hot
+   * - pm_cal_deg
+     - 57.9 and 53.3
+     - 56.1 and 51.9
+     - loop, slow_hot and fast_cold
+   * - pm_cm_deg
+     - 65.2 and 57.0
+     - 79.8 and 67.5
+     - loop, slow_hot and fast_cold
+   * - pm_rx_deg
+     - 85.7 and 72.9
+     - 85.6 and 72.6
+     - loop, slow_hot and fast_cold
+   * - dc_gain_db
+     - 66.0 and 72.3
+     - 65.1 and 71.1
+     - loop, slow_hot and fast_cold
+
+All figures are from the schematic, one ``signoff sim`` run of each bench at each corner named. With the plates left open during the search (a scratch deck), the trial error at slow_hot is 0.89 mV, which is the fast loop alone, so the pair leaves about 0.3 mV of the tracking tail. The pair's drains load the outputs a little, so the loaded DC gain falls by about 1 dB, and the ff_lv_hot crossing (57.8 dB against 60 dB) will read lower. The step bench has not been run at slow_cold, nor the calibrate bench at any corner, on this netlist, so the row stays pending until both have.
