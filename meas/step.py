@@ -9,7 +9,9 @@ from meas.signals import MeasureError, edge_time, moving_average
 MSB = 32
 STROBE_AFTER = 40e-9
 SETTLED_AFTER = 160e-9
-STILL = 10e-6
+# the late readings scatter by up to about 0.1 mV at the bench's tolerance, so moves below that
+# leave no tail to extrapolate
+SCATTER = 0.1e-3
 FILES = ("step_0.raw", "step_1.raw")
 
 
@@ -21,8 +23,8 @@ def settled_level(first, second, third):
     # the C_F tracking tail outlasts the run, so the level is extrapolated from three equally spaced
     # readings as the sum of a geometric series: final = third + d2 r / (1 - r), r = d2 / d1
     first_change, second_change = second - first, third - second
-    if abs(second_change) < STILL or first_change == 0:
-        return third
+    if max(abs(first_change), abs(second_change)) < SCATTER:
+        return (first + second + third) / 3
     ratio = second_change / first_change
     if ratio >= 1:
         raise MeasureError(f"the output is not settling after the step: it moved {first_change * 1e3:.3f} mV, "

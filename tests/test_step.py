@@ -169,3 +169,18 @@ def test_missing_record_fails(tmp_path):
     result = run_module("meas.step", "--dir", tmp_path)
     assert result.returncode != 0
     assert "step_1.raw" in result.stderr
+
+
+def test_scatter_without_tail(tmp_path):
+    # a settled record whose late readings wander by less than the scatter is read at their mean
+    def wander(time):
+        late = np.clip((time - STEP - 100e-9) / 60e-9, 0, 1)
+        return {"v(outn)": 0.6 - (_response(time, 0.320, 0.0) + 0.06e-3 * np.sin(3 * np.pi * late)) / 2}
+
+    records = [_record(0, 0.320, tail=0.0, extra=wander), _record(1, -0.320, tail=0.0)]
+    _write(tmp_path, "step_0.raw", records[0])
+    _write(tmp_path, "step_1.raw", records[1])
+    result = run_module("meas.step", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    error = _values(result.stdout)["trial_error_mv"][0]
+    assert error == pytest.approx(320 * np.exp(-40 / 5), abs=0.05)
