@@ -12,6 +12,8 @@ SETTLED_AFTER = 160e-9
 # the late readings scatter by up to about 0.1 mV at the bench's tolerance, so moves below that
 # leave no tail to extrapolate
 SCATTER = 0.1e-3
+READINGS = 10
+TAUS = np.geomspace(5e-9, 400e-9, 200)
 FILES = ("step_0.raw", "step_1.raw")
 
 
@@ -19,19 +21,33 @@ def code_at(plot, time, instant, threshold):
     return int(signed_code([np.interp(instant, time, plot.vector(f"v({bit})")) for bit in BITS], threshold))
 
 
-def settled_level(first, second, third):
-    # the C_F tracking tail outlasts the run, so the level is extrapolated from three equally spaced
-    # readings as the sum of a geometric series: final = third + d2 r / (1 - r), r = d2 / d1
-    first_change, second_change = second - first, third - second
-    if max(abs(first_change), abs(second_change)) < SCATTER:
-        return (first + second + third) / 3
-    ratio = second_change / first_change
-    if ratio >= 1:
-        raise MeasureError(f"the output is not settling after the step: it moved {first_change * 1e3:.3f} mV, "
-                           f"then {second_change * 1e3:.3f} mV")
-    if ratio <= 0:
-        return third
-    return third + second_change * ratio / (1 - ratio)
+def settled_levels(records):
+    # both signs' tails run through the same tracking path, so they are fitted together as
+    # a_i + b_i exp(-t / tau) with one tau on a grid, a_i and b_i by least squares; a tail slower
+    # than the grid's end can't be told from a drift
+    records = [(np.asarray(times), np.asarray(readings)) for times, readings in records]
+    if all(np.ptp(readings) < 2 * SCATTER for _, readings in records):
+        return [float(np.mean(readings[len(readings) // 2:])) for _, readings in records]
+
+    def fit(tau):
+        residual, levels = 0.0, []
+        for times, readings in records:
+            basis = np.vstack([np.ones_like(times), np.exp(-(times - times[0]) / tau)]).T
+            coefficients = np.linalg.lstsq(basis, readings, rcond=None)[0]
+            residual += float(np.sum((basis @ coefficients - readings) ** 2))
+            levels.append(float(coefficients[0]))
+        return residual, tau, levels
+
+    best = min(fit(tau) for tau in TAUS)
+    if best[1] < TAUS[-1]:
+        ratio = TAUS[1] / TAUS[0]
+        best = min(fit(tau) for tau in np.geomspace(best[1] / ratio, best[1] * ratio, 41))
+    if best[1] >= TAUS[-1]:
+        moved = max(np.ptp(readings) for _, readings in records)
+        raise MeasureError(f"the output is not settling after the step: it moved {moved * 1e3:.3f} mV over the "
+                           f"last {(records[0][0][-1] - records[0][0][0]) * 1e9:.0f} ns with no tail shorter "
+                           f"than {TAUS[-1] * 1e9:.0f} ns")
+    return best[2]
 
 
 def measure_step(plot, lo_hz, vdd=None, strobe=STROBE_AFTER, settled=SETTLED_AFTER):
@@ -60,18 +76,22 @@ def measure_step(plot, lo_hz, vdd=None, strobe=STROBE_AFTER, settled=SETTLED_AFT
         raise MeasureError(f"{plot.source}: code {code} after the step, not +-{MSB}")
     direction = 1 if code > 0 else -1
 
-    # the tail is read after the fast loop has settled, over the second half of the window
-    late = [step + strobe + (settled - strobe) * share for share in (0.5, 0.75, 1.0)]
+    # the tail is read after the fast loop has settled, over the last three quarters of the window
+    late = list(np.linspace(step + strobe + (settled - strobe) / 4, step + settled, READINGS))
     before, at_strobe, *tail = moving_average(time, differential, period, [step, step + strobe, *late])
-    final = settled_level(*tail)
-    swing = final - before
-    if swing * direction <= 0:
-        raise MeasureError(f"{plot.source}: code {code} moves the output by {swing * 1e3:.1f} mV, "
+    return {"code": code, "direction": direction, "before": before, "at_strobe": at_strobe,
+            "late": late, "tail": tail, "source": plot.source}
+
+
+def finish(step, final):
+    swing = final - step["before"]
+    if swing * step["direction"] <= 0:
+        raise MeasureError(f"{step['source']}: code {step['code']} moves the output by {swing * 1e3:.1f} mV, "
                            "the step's polarity is swapped")
 
     # the error counts positive past the settled level and negative short of it
-    error = (at_strobe - final) * direction
-    return {"code": code, "step": abs(swing), "error": error}
+    error = (step["at_strobe"] - final) * step["direction"]
+    return {"code": step["code"], "step": abs(swing), "error": error}
 
 
 def main(argv=None):
@@ -92,6 +112,8 @@ def main(argv=None):
                  for name in args.files]
         if steps[0]["code"] == steps[1]["code"]:
             raise MeasureError(f"both records step to code {steps[0]['code']}, one of each sign is needed")
+        finals = settled_levels([(step["late"], step["tail"]) for step in steps])
+        steps = [finish(step, final) for step, final in zip(steps, finals)]
 
         # positive step first
         steps.sort(key=lambda step: -step["code"])

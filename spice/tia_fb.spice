@@ -20,27 +20,6 @@ xrtu vdd tkm vss rppd w=0.5u l=27.5u $ 14.3 kohm, with xrtd 0.21 vdd from 3 kohm
 xrtd tkm vss vss rppd w=0.5u l=7.3u $ 3.8 kohm, 0.3 us with c_f and xctm at start-up
 xctm tkm vss cap_cmim w=116u l=116u $ 20 pF, keeps c_f on the output common mode in calibration, pm_cm above 45 deg
 
-* differential tracking current returned to the outputs
-* A degenerated pair senses the drop across xrtp and xrtn and sinks the same current from the opposite output,
-* so the ota no longer supplies the differential part of each step's current into c_f. The common mode is not
-* returned and still loads the output in calibration, which pm_cm needs.
-xrsp tkp tqp vss rppd w=1u l=20u $ 5.2 kohm, with xcgp rolls the pair off near 50 MHz to keep pm_cal
-xrsn tkn tqn vss rppd w=1u l=20u $ matches xrsp
-xscp tqp gp cap_cmim w=57.7u l=57.7u $ 5 pF
-xscn tqn gn cap_cmim w=57.7u l=57.7u $ matches xscp
-xcgp gp vss cap_cmim w=20u l=20u $ 0.6 pF
-xcgn gn vss cap_cmim w=20u l=20u $ matches xcgp
-xrgp gp tg vss rhigh w=0.5u l=294u $ about 800 kohm gate feed, 4 us with xscp, so the pair holds its share through the search
-xrgn gn tg vss rhigh w=0.5u l=294u $ matches xrgp
-xma outn gp sa vss sg13_lv_nmos w=40u l=0.3u ng=8 $ about 120 uA at slow_hot, above the 85 uA of the largest msb step
-xmb outp gn sb vss sg13_lv_nmos w=40u l=0.3u ng=8 $ matches xma
-xrsa sa vss vss rppd w=1u l=7.7u $ 2 kohm, the pair runs in both modes, so no dc current changes with cal
-xrsb sb vss vss rppd w=1u l=7.7u $ matches xrsa
-xrdg sa sb vss rppd w=1u l=40u $ 10.4 kohm, with xrsa and 1/gm the pair passes the current of xrtp for the drop across it
-xmr tg tg sr vss sg13_lv_nmos w=5u l=0.3u $ bias replica, an eighth of xma
-xrr sr vss vss rppd w=0.5u l=30.8u $ 16 kohm, eight times xrsa
-xrg vdd tg vss rppd w=0.5u l=61u $ 32 kohm, 12 uA into the replica
-
 * catch-up bypass, on from done until cal falls
 * With xtp the path is 100 ohm, 160 ohm at slow_cold: a 4 to 6 ns time constant with C_F, four to six of
 * them in the 25 ns slot. Less draws over half the output stage's bias at done and pulls the output down.

@@ -184,3 +184,20 @@ def test_scatter_without_tail(tmp_path):
     assert result.returncode == 0, result.stderr
     error = _values(result.stdout)["trial_error_mv"][0]
     assert error == pytest.approx(320 * np.exp(-40 / 5), abs=0.05)
+
+
+def test_shared_tail_through_wiggles(tmp_path, monkeypatch):
+    # the same 90 ns tail in both signs, one record with wiggles of 0.04 mV on it, as the
+    # extracted netlist gives at the bench's tolerance
+    monkeypatch.setattr(__import__(__name__), "SLOW_TAU", 90e-9)
+
+    def wiggle(time):
+        bumps = 0.04e-3 * np.sin(2 * np.pi * (time - STEP) / 23e-9)
+        return {"v(outn)": 0.6 - (_response(time, 0.280, 0.01) + bumps) / 2}
+
+    _write(tmp_path, "step_0.raw", _record(0, 0.280, tail=0.01, extra=wiggle))
+    _write(tmp_path, "step_1.raw", _record(1, -0.280, tail=0.01))
+    result = run_module("meas.step", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = 0.01 * 280 * np.exp(-40 / 90)
+    assert _values(result.stdout)["trial_error_mv"] == pytest.approx([expected] * 2, abs=0.15)

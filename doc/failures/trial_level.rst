@@ -47,4 +47,6 @@ Every charge that C_F takes during the search enters through its output plate, s
      - 65.1 and 71.1
      - loop, slow_hot and fast_cold
 
-All figures are from the schematic, one ``signoff sim`` run of each bench at each corner named. With the plates left open during the search (a scratch deck), the trial error at slow_hot is 0.89 mV, which is the fast loop alone, so the pair leaves about 0.3 mV of the tracking tail. The pair's drains load the outputs a little, so the loaded DC gain falls by about 1 dB, and the ff_lv_hot crossing (57.8 dB against 60 dB) will read lower. The step bench has not been run at slow_cold, nor the calibrate bench at any corner, on this netlist, so the row stays pending until both have.
+All figures are from the schematic, one ``signoff sim`` run of each bench at each corner named. With the plates left open during the search (a scratch deck), the trial error at slow_hot is 0.89 mV, which is the fast loop alone, so the pair leaves about 0.3 mV of the tracking tail. The pair's drains load the outputs a little, so the loaded DC gain falls by about 1 dB.
+
+The pair was taken out again. Its gates charge through 800 kohm with the 4 us coupling, and the startup bench then read 2.67 to 10.46 us at the four corners and 5.0 to 8.7 us at three crossings, against 2 us, where the channel without the pair reads 0 us. At the crossing ff, 1.32 V, -40 C with wcs passives the output after the step kept moving, by 0.10 and then 0.62 mV over the last 60 ns, so the step bench gave no figure there. Both come from the slow gate coupling that the pair needs to hold its share through the search. The row stays on the pending list after three attempts, with the tracking path of the second attempt.

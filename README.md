@@ -55,6 +55,20 @@ The plot is the calibration transient at typ on the schematic, written by `make 
 
 Outside CI, `make crossed` runs the short benches at four crossings of process, supply, temperature and passives ("Crossed corners" in `doc/`), and `make rfamp` runs the self-mixing cases at typ ("Self-mixing cases"). Both record misses as well as passes.
 
+### Drawn cells
+
+mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run of this revision.
+
+| cell | area | wiring | row | extracted, four corners |
+|---|---|---|---|---|
+| mixer_quad | 317 um2 | 45 fF | on-resistance of one switch at the TIA's virtual ground, at most 90 ohm | 23.5 to 51.0 ohm |
+| ota | 15,114 um2 | 598 fF | loaded DC gain with R_F, the level shift and the latch as its load, at least 60 dB | 67.5 to 72.9 dB |
+| cmfb | 2,247 um2 | 103 fF | bandwidth from the virtual grounds' common mode to the output-stage current, at least 40 MHz | 43.1 to 54.9 MHz |
+
+The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 between dummies. The OTA's input pair is ABBA three times between dummies, and its loads and second stage are interdigitated, one tap ring to a row. Each CMFB pair is common-centroid, with the two tails about the reference. The pictures are `doc/layout_mixer_quad.png`, `doc/layout_ota.png` and `doc/layout_cmfb.png`, rendered by `make layout-png`.
+
+![mixer quad](doc/layout_mixer_quad.png)
+
 ### CI time
 
 The CI run of this revision took 35 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 242.5 CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it. On a 2-core machine the same work would take about 125 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
@@ -70,9 +84,9 @@ Two commands do all the set-up on a fresh machine from a clone:
 | `make calibrate` | the main job: installs the Python packages, builds the d_cosim library, calibrates the whole channel at typ, prints the offset before and after, the code and the time, and writes `build/calibrate_typ.png` |
 | `make test` | installs and builds the same, then runs the measurement tests (`python3 -m pytest -q tests`) |
 
-`make signoff` runs the whole sign-off, as CI does. `make sizing` writes the gm/ID tables that the device sizes come from (`build/sizing/gmid_<corner>.csv`), and `make benches` runs gain, hd3, noise, startup, loop and modes at one corner (`CORNER=slow_cold`). `make crossed` and `make rfamp` run the recorded cases outside CI.
+`make gds` draws mixer_quad, ota and cmfb into `build/gds/`, `make extracted` writes their extracted netlists with the parallel fingers merged (`build/extracted/`), and `make layout-png` renders the pictures in `doc/`. `make signoff` runs the whole sign-off, as CI does. `make sizing` writes the gm/ID tables that the device sizes come from (`build/sizing/gmid_<corner>.csv`), and `make benches` runs gain, hd3, noise, startup, loop and modes at one corner (`CORNER=slow_cold`). `make crossed` and `make rfamp` run the recorded cases outside CI.
 
-The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Verilator, and the ihp-sg13g2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Verilator, the ihp-sg13g2 kit under `$PDK_ROOT`, and `$PYTHON_EXE`, a Python with KLayout's `klayout` module, into which the build installs gdstk from the package index. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -97,6 +111,8 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Veril
 | `benches/` | ngspice decks: calibrate, step, step_op, gain, hd3, loop, modes, noise, startup, and `include/` with the pieces they share |
 | `meas/` | measurement code that the benches run on their raw files |
 | `sizing/` | the gm/ID sweep |
-| `signoff/` | the sign-off configuration, the copies of the locked limits, the pending list, and `crossed/` for the crossed corners |
+| `layout/` | `draw.py`, which draws the three cells from the kit's PCells, and its requirements |
+| `extract/` | `merge.py`, which merges the parallel fingers of Magic's extracted netlists |
+| `signoff/` | the sign-off configurations (the channel and the three drawn cells), the copies of the locked limits, the pending list, and `crossed/` for the crossed corners |
 | `doc/` | the design review table, the crossed corners and self-mixing results, and one note for each design failure met |
 | `tests/` | measurement tests, their cases, and `faults/` with the planted faults |
