@@ -50,3 +50,5 @@ Every charge that C_F takes during the search enters through its output plate, s
 All figures are from the schematic, one ``signoff sim`` run of each bench at each corner named. With the plates left open during the search (a scratch deck), the trial error at slow_hot is 0.89 mV, which is the fast loop alone, so the pair leaves about 0.3 mV of the tracking tail. The pair's drains load the outputs a little, so the loaded DC gain falls by about 1 dB.
 
 The pair was taken out again. Its gates charge through 800 kohm with the 4 us coupling, and the startup bench then read 2.67 to 10.46 us at the four corners and 5.0 to 8.7 us at three crossings, against 2 us, where the channel without the pair reads 0 us. At the crossing ff, 1.32 V, -40 C with wcs passives the output after the step kept moving, by 0.10 and then 0.62 mV over the last 60 ns, so the step bench gave no figure there. Both come from the slow gate coupling that the pair needs to hold its share through the search. The row stays on the pending list after three attempts, with the tracking path of the second attempt.
+
+On the extracted core the late readings carry wiggles of about 0.05 mV, within the bench's default tolerance, and the three-point extrapolation then saw the output as not settling. ``meas.step`` now fits the readings over the last three quarters of the window, both signs together, with one time constant for the shared tracking path, and reads their mean where neither record moves by more than 0.2 mV. On the same raw files it gives 1.82 to 1.97 mV at slow_cold on the schematic, as before, and 2.91 and 3.40 mV at slow_hot and 2.03 and 2.21 mV at slow_cold on the extracted core (step bench, one run at each corner).
