@@ -11,7 +11,7 @@ vcal cal 0 0
 vdone done 0 {vdd}
 
 * bias with its servo closed, unused outputs parked
-xbias vicm ibo ibc ils idn idp srv srv vdd 0 bias
+xbias vicm ibo ibc ils idn idp vcn srv srv vdd 0 bias
 vibc vdd ibc 0
 vidn idn 0 0
 vidp vdd idp 0
@@ -28,6 +28,7 @@ xcmp outp outn 0 q qb vdd 0 strongarm
 * ideal common-mode loop in place of the cmfb, sensing its own points, the virtual grounds
 * a gain of 1000 that saturates smoothly at the rails, because a linear one settles with cmc far above vdd
 bcm cmc 0 v={vdd/2}*(1+tanh({2000/vdd}*((v(vgp)+v(vgn))/2-v(vicm))))
+.nodeset v(cmc)={0.4*vdd} v(outp)={0.4*vdd} v(outn)={0.4*vdd}
 
 .control
 set num_threads=1
