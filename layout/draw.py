@@ -228,159 +228,102 @@ def row(cell, y, units, tracks, gates, rail, right, well):
     return ring, [(net, at, xs) for (net, at), xs in used.items()]
 
 
+def stack(cell, groups, right):
+    """Rows bottom up, nmos groups then pmos, neighbouring rings sharing an edge. Returns the tracks."""
+    y, tracks = 0.0, []
+    for rows, rail, well in groups:
+        for units, track_y, gates in rows:
+            ring, found = row(cell, y, units, track_y, gates, rail, right, well)
+            tracks += found
+            y = ring[3] - 0.25
+        y = ring[3] + 0.25 + 1.5
+    return tracks
+
+
+def width(groups):
+    return max(sum(d.activ[2] - d.activ[0] + 1.0 for _, d in units)
+               for rows, _, _ in groups for units, _, _ in rows) + 0.5
+
+
+def channel(cell, tracks, order, right, ports, feed_end=None):
+    """Metal3 columns right of the rows, one per net in the order given, fed by the row tracks on
+    metal2 and by feeds from the right (tracks with no x) on metal4; ports labelled at their tops."""
+    column = {net: right + 2.0 + 0.7 * i for i, net in enumerate(order)}
+    span = {}
+    for net, at, xs in tracks:
+        if xs is None:
+            cell.hwire(4, at, column[net], feed_end)
+            cell.via(column[net], at, 3, 4)
+        else:
+            cell.hwire(2, at, xs - 0.15, column[net])
+            cell.via(column[net], at, 2, 3)
+        low, high = span.get(net, (at, at))
+        span[net] = (min(low, at), max(high, at))
+    for net, (low, high) in span.items():
+        if high > low:
+            cell.vwire(3, column[net], low, high)
+    for net in ports:
+        cell.pin(3, net, column[net], span[net][1])
+    return right + 2.0 + 0.7 * len(order)
+
+
 def mixer_quad(layout):
     cell = Cell(layout, "mixer_quad")
     unit = layout.device("nmos", w="16u", l="0.13u", ng=4)
-    dummy = layout.device("nmos", w="8u", l="0.13u", ng=2)
+    dummy = (("vss", "vss", "vss"), layout.device("nmos", w="8u", l="0.13u", ng=2))
 
-    # common centroid, m1 m2 m3 m4 m4 m3 m2 m1, half of each device a unit
-    order = ["m1", "m2", "m3", "m4", "m4", "m3", "m2", "m1"]
+    # common centroid, half of each switch a unit, m1 m2 m3 m4 m4 m3 m2 m1
     nets = {"m1": ("rfqp", "lop", "inp"), "m2": ("rfqp", "lon", "inn"),
             "m3": ("rfqn", "lop", "inn"), "m4": ("rfqn", "lon", "inp")}
-    track = {"inp": 0.55, "inn": 1.45, "rfqp": 2.55, "rfqn": 3.45, "lop": 5.3, "lon": 6.1}
-    gap = 1.0
-
-    x = 0.0
-    placed = [("dummy", cell.place(dummy, x, 0.0))]
-    x += dummy.activ[2] - dummy.activ[0] + gap
-    for name in order:
-        placed.append((name, cell.place(unit, x, 0.0)))
-        x += unit.activ[2] - unit.activ[0] + gap
-    placed.append(("dummy", cell.place(dummy, x, 0.0)))
-    right = x + dummy.activ[2] - dummy.activ[0]
-
-    ring = cell.ring(-1.5, -1.6, right + 1.5, 7.3)
-
-    for name, p in placed:
-        xg, yg = cell.gate_bar(p)
-        if name == "dummy":
-            cell.vwire(1, xg, yg, ring[3])
-            for s in p.strips():
-                cell.vwire(1, (s[0] + s[2]) / 2, ring[1], s[1] + 0.1, width=0.16)
-            continue
-        drain, gate, source = nets[name]
-        cell.vwire(1, xg, yg, track[gate] + 0.155)
-        cell.via(xg, track[gate], 1, 2)
-        for index in range(len(p.strips())):
-            cell.strip_via(p, index, track[source if index % 2 == 0 else drain])
-
-    left_end, right_end = ring[0] - 1.0, ring[2] + 1.0
-    for net, y in track.items():
-        cell.hwire(2, y, left_end, right_end)
-        cell.pin(2, net, left_end + 0.15 if net.startswith(("rf", "lo")) else right_end - 0.15, y)
-    cell.rect((METAL[1], PIN), ring[0] - 0.13, ring[1] - 0.13, ring[0] + 0.13, ring[1] + 0.13)
-    cell.cell.add(gdstk.Label("vss", (snap(ring[0]), snap(ring[1])), layer=METAL[1], texttype=PIN))
+    order = ["m1", "m2", "m3", "m4", "m4", "m3", "m2", "m1"]
+    switches = [dummy] + [(nets[name], unit) for name in order] + [dummy]
+    groups = [([(switches, {"inp": 0.55, "inn": 1.45, "rfqp": 2.55, "rfqn": 3.45}, ["lop", "lon"])], "vss", False)]
+    right = width(groups)
+    tracks = stack(cell, groups, right)
+    ports = ["lop", "vss", "lon", "rfqp", "inn", "rfqn", "inp"]
+    channel(cell, tracks, ports, right, ports)
     return cell
-
-
-def device_row(cell, units, y, tracks, ring_box, gap=1.0, well=False):
-    """Places units left to right with their active areas' bottom at y and wires each unit.
-
-    A unit is (device, (drain, gate, source)) or (device, None) for a dummy tied to the ring.
-    Even strips are sources, odd strips drains. Gate nets take a metal1 stub up to their track.
-    """
-    x = 0.0
-    placed = []
-    for device, nets in units:
-        placed.append((nets, cell.place(device, x, y)))
-        x += device.activ[2] - device.activ[0] + gap
-    ring = cell.ring(-1.5, y - 1.6, x - gap + 1.5, ring_box, well=well)
-    for nets, p in placed:
-        xg, yg = cell.gate_bar(p)
-        if nets is None:
-            cell.vwire(1, xg, yg, ring[3])
-            for s in p.strips():
-                cell.vwire(1, (s[0] + s[2]) / 2, ring[1], s[1] + 0.1, width=0.16)
-            continue
-        drain, gate, source = nets
-        cell.vwire(1, xg, yg, tracks[gate] + 0.155)
-        cell.via(xg, tracks[gate], 1, 2)
-        for index in range(len(p.strips())):
-            cell.strip_via(p, index, tracks[source if index % 2 == 0 else drain])
-    return ring
 
 
 def cmfb(layout):
     cell = Cell(layout, "cmfb")
-    pair = layout.device("pmos", w="14u", l="0.5u", ng=2)
-    pair_dummy = layout.device("pmos", w="7u", l="0.5u", ng=1)
-    tail = layout.device("pmos", w="19.2u", l="0.5u", ng=3)
-    reference = layout.device("pmos", w="6.4u", l="0.5u", ng=1)
-    # one 23 um finger, as every finger of the ota's output-stage pmos that it mirrors into
-    load = layout.device("pmos", w="23u", l="0.5u", ng=1)
-    bias_dummy = layout.device("pmos", w="6.4u", l="0.5u", ng=1)
-    sink = layout.device("nmos", w="3u", l="0.5u", ng=1)
 
-    # fold mirror, common centroid
-    y_sink = 0.0
-    sinks = [(sink, None), (sink, ("sum", "sum", "vss")), (sink, ("cmc", "sum", "vss")),
-             (sink, ("cmc", "sum", "vss")), (sink, ("sum", "sum", "vss")), (sink, None)]
-    tracks = {"vss": 0.5, "sum": 1.5, "cmc": 2.5}
-    gates_sink = {"sum": 4.3}
-    sink_tracks = {**tracks, **{k + "_g": v for k, v in gates_sink.items()}}
-    ring_sink = device_row(cell, [(d, n and (n[0], n[1] + "_g", n[2])) for d, n in sinks],
-                           y_sink, sink_tracks, y_sink + 5.2)
+    def unit(kind, w, l, ng=1):
+        return layout.device(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
 
-    # tails and load, the two tails common centroid about the reference
-    y_bias = ring_sink[3] + 2.5
-    a, b = "t1", "t2"
-    bias = [(bias_dummy, None), (tail, (a, "ib", "vdd")), (tail, (b, "ib", "vdd")), (reference, ("ib", "ib", "vdd")),
-            (tail, (b, "ib", "vdd")), (tail, (a, "ib", "vdd")), (bias_dummy, None)]
-    bias_tracks = {"vdd": y_bias + 0.8, "t1": y_bias + 2.0, "t2": y_bias + 3.2, "ib": y_bias + 4.4,
-                   "ib_g": y_bias + 7.7}
-    ring_bias = device_row(cell, [(d, n and (n[0], n[1] + "_g", n[2])) for d, n in bias],
-                           y_bias, bias_tracks, y_bias + 9.4, well=True)
-
-    # difference pairs against vref, each common centroid
-    y_pair = ring_bias[3] + 2.5
-    pairs = [(pair_dummy, None), (pair, ("sum", "vgp", "t1")), (pair, ("vss", "vref", "t1")),
-             (pair, ("vss", "vref", "t1")), (pair, ("sum", "vgp", "t1")),
-             (pair, ("sum", "vgn", "t2")), (pair, ("vss", "vref", "t2")),
-             (pair, ("vss", "vref", "t2")), (pair, ("sum", "vgn", "t2")), (pair_dummy, None)]
-    pair_tracks = {"t1": y_pair + 1.0, "t2": y_pair + 2.2, "sum": y_pair + 4.0, "vss": y_pair + 5.6,
-                   "vgp": y_pair + 8.3, "vgn": y_pair + 9.1, "vref": y_pair + 9.9}
-    ring_pair = device_row(cell, pairs, y_pair, pair_tracks, y_pair + 10.8, well=True)
-
-    # mirror into the ota's output stage
-    y_load = ring_pair[3] + 2.5
-    loads = [(load, None), (load, ("cmc", "cmc_g", "vdd")), (load, None)]
-    load_tracks = {"vdd": y_load + 0.8, "cmc": y_load + 2.0, "cmc_g": y_load + 24.3}
-    ring_load = device_row(cell, loads, y_load, load_tracks, y_load + 25.2, well=True)
-
-    # n-wells over the pmos rows joined, their rings bridged
-    cell.rect(NWELL, ring_bias[0] - 0.65, ring_bias[1] - 0.65, max(ring_bias[2], ring_pair[2]) + 0.65, ring_load[3] + 0.65)
-    cell.vwire(1, ring_bias[0], ring_bias[3], ring_pair[1], width=0.26)
-    cell.vwire(1, ring_pair[0], ring_pair[3], ring_load[1], width=0.26)
-
-    # vertical nets in a column to the right, metal3
-    right = max(r[2] for r in (ring_sink, ring_bias, ring_pair, ring_load)) + 1.5
-    left = -3.0
-    column = {}
-    for index, net in enumerate(["t1", "t2", "sum", "vss", "cmc", "ib"]):
-        column[net] = right + 0.8 * index
-    end = right + 0.8 * len(column)
-    rows = [("sink", sink_tracks), ("bias", bias_tracks), ("pair", pair_tracks), ("load", load_tracks)]
-    spans = {}
-    for _, row_tracks in rows:
-        for key, y in row_tracks.items():
-            net = key[:-2] if key.endswith("_g") else key
-            cell.hwire(2, y, left, column.get(net, right - 0.6) + 0.2)
-            if net in column:
-                cell.via(column[net], y, 2, 3)
-                spans.setdefault(net, []).append(y)
-    for net, ys in spans.items():
-        if len(ys) > 1:
-            cell.vwire(3, column[net], min(ys) - 0.2, max(ys) + 0.2)
-
-    # rails onto the rings where the tracks cross them
-    cell.via(ring_sink[0], sink_tracks["vss"], 1, 2)
-    cell.via(ring_bias[0], bias_tracks["vdd"], 1, 2)
-    cell.via(ring_load[0], load_tracks["vdd"], 1, 2)
-
-    for net, y in [("vss", sink_tracks["vss"]), ("vdd", bias_tracks["vdd"]), ("ib", bias_tracks["ib"]),
-                   ("cmc", load_tracks["cmc"]), ("vgp", pair_tracks["vgp"]), ("vgn", pair_tracks["vgn"]),
-                   ("vref", pair_tracks["vref"])]:
-        cell.pin(2, net, left + 0.15, y)
+    sink = unit("nmos", 3, 0.5)
+    pair, tail = unit("pmos", 14, 0.5, 2), unit("pmos", 19.2, 0.5, 3)
+    ground = ("vss", "vss", "vss")
+    supply = ("vdd", "vdd", "vdd")
+    nmos_rows = [
+        # fold mirror, common centroid
+        ([(ground, sink), (("sum", "sum", "vss"), sink), (("cmc", "sum", "vss"), sink),
+          (("cmc", "sum", "vss"), sink), (("sum", "sum", "vss"), sink), (ground, sink)],
+         {"sum": 0.6, "cmc": 1.8}, ["sum"]),
+    ]
+    pmos_rows = [
+        # tails, common centroid about the reference
+        ([(supply, unit("pmos", 6.4, 0.5)), (("t1", "ib", "vdd"), tail), (("t2", "ib", "vdd"), tail),
+          (("ib", "ib", "vdd"), unit("pmos", 6.4, 0.5)), (("t2", "ib", "vdd"), tail), (("t1", "ib", "vdd"), tail),
+          (supply, unit("pmos", 6.4, 0.5))],
+         {"t1": 1.0, "t2": 2.2, "ib": 3.4}, ["ib"]),
+        # difference pairs against vref, each common centroid
+        ([(supply, unit("pmos", 7, 0.5))]
+         + [(("sum", "vgp", "t1"), pair), (("vss", "vref", "t1"), pair), (("vss", "vref", "t1"), pair),
+            (("sum", "vgp", "t1"), pair), (("sum", "vgn", "t2"), pair), (("vss", "vref", "t2"), pair),
+            (("vss", "vref", "t2"), pair), (("sum", "vgn", "t2"), pair)]
+         + [(supply, unit("pmos", 7, 0.5))],
+         {"t1": 1.0, "t2": 2.2, "sum": 4.0, "vss": 5.6}, ["vgp", "vgn", "vref"]),
+        # mirror into the ota's output stage, one 23 um finger as every finger there
+        ([(supply, unit("pmos", 23, 0.5)), (("cmc", "cmc", "vdd"), unit("pmos", 23, 0.5)),
+          (supply, unit("pmos", 23, 0.5))],
+         {"cmc": 2.0}, ["cmc"]),
+    ]
+    groups = [(nmos_rows, "vss", False), (pmos_rows, "vdd", True)]
+    right = width(groups)
+    tracks = stack(cell, groups, right)
+    order = ["vgp", "vss", "vref", "vgn", "t1", "sum", "t2", "cmc", "ib", "vdd"]
+    channel(cell, tracks, order, right, ["vgp", "vgn", "vref", "cmc", "ib", "vdd", "vss"])
     return cell
 
 
@@ -453,17 +396,10 @@ def ota(layout):
          {"outp": 1.0, "outn": 2.0}, ["cmc"]),
     ]
 
-    # rings share their edges, one width for all
-    right = max(sum(d.activ[2] - d.activ[0] + 1.0 for _, d in units) for units, _, _ in nmos_rows + pmos_rows) + 0.5
-    y, tracks = 0.0, []
-    for rows, rail, well in ((nmos_rows, "vss", False), (pmos_rows, "vdd", True)):
-        for units, track_y, gates in rows:
-            ring, found = row(cell, y, units, track_y, gates, rail, right, well)
-            tracks += found
-            y = ring[3] - 0.25
-        y = ring[3] + 0.25 + 1.5
+    groups = [(nmos_rows, "vss", False), (pmos_rows, "vdd", True)]
+    right = width(groups)
+    tracks = stack(cell, groups, right)
 
-    # compensation caps stacked right of the channel, each pair's top plates joined in its gap
     # two quiet columns between the halves of each differential net, xp and xn nearest the rows,
     # because the receive loop loses its margin at fast_cold with 60 fF more on each
     halves = [("xp", "xn"), ("fp", "fn"), ("outp", "outn"), ("lp", "ln"), ("sp", "sn"), ("inp", "inn")]
@@ -474,7 +410,8 @@ def ota(layout):
         nets += [plus] + quiet[:2] + [minus]
         quiet = quiet[2:]
     nets += quiet
-    column = {net: right + 2.0 + 0.7 * i for i, net in enumerate(nets)}
+
+    # compensation caps stacked right of the channel, each pair's top plates joined in its gap
     x = right + 2.0 + 0.7 * len(nets) + 3.0
     small, large = unit("cmim", 13.9, 13.9), unit("cmim", 40, 40)
     gap = 6.0
@@ -498,22 +435,7 @@ def ota(layout):
         cell.via(x - 2.2, middle, 4, 5)
         tracks.append((net, middle, None))
 
-    # metal3 columns, one per net, fed by the row tracks on metal2 and the caps on metal4
-    span = {}
-    for net, at, xs in tracks:
-        if xs is None:
-            cell.hwire(4, at, column[net], x - 2.2)
-            cell.via(column[net], at, 3, 4)
-        else:
-            cell.hwire(2, at, xs - 0.15, column[net])
-            cell.via(column[net], at, 2, 3)
-        low, high = span.get(net, (at, at))
-        span[net] = (min(low, at), max(high, at))
-    for net, (low, high) in span.items():
-        if high > low:
-            cell.vwire(3, column[net], low, high)
-    for net in ("inp", "inn", "outp", "outn", "cmc", "cal", "done", "ib", "vdd", "vss"):
-        cell.pin(3, net, column[net], span[net][1])
+    channel(cell, tracks, nets, right, ["inp", "inn", "outp", "outn", "cmc", "cal", "done", "ib", "vdd", "vss"], x - 2.2)
     return cell
 
 
