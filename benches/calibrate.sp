@@ -7,11 +7,13 @@ calibrate: tune_null with the sar in d_cosim, lo running, rf terminated
 * timing: clock edges at tclock + k 50 ns, reset release, end of the run
 * the delayed clock lags by 3 to 10 ns over corners, so the release at 17 ns falls just after the
 * first delayed edge at every corner, which gives the longest search
-* cal falls by 491 ns at the latest; a reconnection tail under 2.9 mv then moves under 1 mv over the
-* last r_f c_f (105 ns) of a run that ends at 660 ns
+* cal falls by 491 ns at the latest. C_F was charged against the tracking midpoint and meets the
+* virtual grounds, which differ by the ota's offset, so a tail of up to about 6 mv in the mismatch
+* samples decays with r_f c_f. Ending at 740 ns, a tail under 6.3 mv moves under 1 mv over the last
+* r_f c_f (105 ns)
 .param tclock=6n
 .param trelease=17n
-.param tstop=660n
+.param tstop=740n
 .csparam tstop={tstop}
 
 * reltol 5e-3 halves the time points; against a reltol 1e-4 run the residual moved by under 0.5 mv

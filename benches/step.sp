@@ -54,6 +54,8 @@ xdut rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp vdd 0 
 
 .include include/load.sp
 
+* at the default tolerance the late readings carry up to 0.3 mV of solver noise, as large as the tail
+.option reltol=1e-4
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd) v(sign) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0)

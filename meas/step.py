@@ -42,6 +42,10 @@ def settled_levels(records):
     if best[1] < TAUS[-1]:
         ratio = TAUS[1] / TAUS[0]
         best = min(fit(tau) for tau in np.geomspace(best[1] / ratio, best[1] * ratio, 41))
+    flat = sum(float(np.sum((readings - np.mean(readings)) ** 2)) for _, readings in records)
+    if best[1] >= TAUS[-1] and flat < 2 * best[0]:
+        # no trend explains half the scatter, so the readings are the simulator's noise about a level
+        return [float(np.mean(readings[len(readings) // 2:])) for _, readings in records]
     if best[1] >= TAUS[-1]:
         moved = max(np.ptp(readings) for _, readings in records)
         raise MeasureError(f"the output is not settling after the step: it moved {moved * 1e3:.3f} mV over the "

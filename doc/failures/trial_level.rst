@@ -51,4 +51,4 @@ All figures are from the schematic, one ``signoff sim`` run of each bench at eac
 
 The pair was taken out again. Its gates charge through 800 kohm with the 4 us coupling, and the startup bench then read 2.67 to 10.46 us at the four corners and 5.0 to 8.7 us at three crossings, against 2 us, where the channel without the pair reads 0 us. At the crossing ff, 1.32 V, -40 C with wcs passives the output after the step kept moving, by 0.10 and then 0.62 mV over the last 60 ns, so the step bench gave no figure there. Both come from the slow gate coupling that the pair needs to hold its share through the search. The row stays on the pending list after three attempts, with the tracking path of the second attempt.
 
-On the extracted core the late readings carry wiggles of about 0.05 mV, within the bench's default tolerance, and the three-point extrapolation then saw the output as not settling. ``meas.step`` now fits the readings over the last three quarters of the window, both signs together, with one time constant for the shared tracking path, and reads their mean where neither record moves by more than 0.2 mV. On the same raw files it gives 1.82 to 1.97 mV at slow_cold on the schematic, as before, and 2.91 and 3.40 mV at slow_hot and 2.03 and 2.21 mV at slow_cold on the extracted core (step bench, one run at each corner).
+On the extracted core the late readings carried solver noise of 0.05 to 0.3 mV at the default tolerance, as large as the tail itself, and the three-point extrapolation saw the output as not settling. The step bench now runs at ``reltol=1e-4``, which doubles its cost (6.5 to 12.7 CPU-minutes at fast_cold) and leaves smooth tails, and ``meas.step`` fits the readings over the last three quarters of the window, both signs together, with one time constant for the shared tracking path. It reads their mean where neither record moves by more than 0.2 mV, or where no trend explains half their scatter. With the extracted core the trial error is 2.80 mV at slow_hot and 1.00 mV at fast_cold in both signs (step bench, one run at each corner).
