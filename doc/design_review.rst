@@ -15,22 +15,22 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R1
      - With the LO running, each virtual ground sees about 130 ohm, so the noise gain is about 21 and a 150 MHz OTA gives a 21 ns step time constant. A +250 mV offset keeps the MSB wrongly.
      - serious
-     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.9 to 6.2 ns over corners), C_F2 is 1 pF, and in calibration the OTA drops the switched part of its compensation, for a calibration GBW of 0.79 to 1.38 GHz over the corners (scratch AC deck). The step time constant with the LO running is 4.42 to 6.97 ns over corners (calibrate).
+     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.9 to 6.2 ns over corners), C_F2 is 1 pF, and in calibration the OTA drops the switched part of its compensation, for a calibration GBW of 0.79 to 1.38 GHz over the corners (scratch AC deck). The step time constant with the LO running is 4.34 to 7.12 ns over corners (calibrate).
      - calibrate at every corner and in 10 samples, the boundary rows cal_msb_pos and cal_msb_neg, trial_error at every corner, and ``make rfamp`` outside CI. model_yield is not built yet.
    * - R2
      - A C_F switch at the output plate cannot close at slow_cold.
      - serious
-     - A 75 um NMOS switch at the virtual-ground plate. The open plate tracks the output (case 1). HD3 is -91.4 to -83.0 dBc and pm_rx 72.9 to 85.7 deg over corners.
-     - hd3 at every corner (schematic), loop at every corner, calibrate's settled and residual figures.
+     - A 75 um NMOS switch at the virtual-ground plate. The open plate tracks the output (case 1). With the quad, OTA and CMFB extracted, HD3 is -91.4 to -83.2 dBc and pm_rx 70.1 to 84.1 deg over corners. The first drawn OTA lost the receive margin to wiring at the second-stage gates (failure note "Receive margin lost to wiring at the second-stage gates").
+     - hd3 at every corner on the extracted core, loop at every corner, calibrate's settled and residual figures.
    * - R3
      - pm_cal near 37 to 44 deg with C_F2 of 1 pF at 150 MHz of GBW.
      - serious
-     - The calibration GBW is raised instead. With cascode compensation at the fold nodes, pm_cal is 53.3 to 59.0 deg over corners.
+     - The calibration GBW is raised instead. With cascode compensation at the fold nodes, pm_cal is 51.3 to 57.4 deg over corners with the OTA extracted.
      - loop, pm_cal at every corner.
    * - R4
      - CI over 120 minutes on two cores.
      - serious
-     - Still open for two cores. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20). The whole CI run took 35 minutes on 8 cores, 242.5 CPU-minutes, about 125 minutes on two cores.
+     - Still open for two cores. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20). The whole CI run took 37 minutes on 8 cores, 269.4 CPU-minutes, about 140 minutes on two cores. The drawn cells' parallel fingers are merged before simulation, which keeps the extracted OTA at its schematic's 39 MOS.
      - the CPU total that every CI run prints.
    * - R5
      - Corner runs never exercise the search.
@@ -40,7 +40,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R6
      - Constant-gm currents move the DAC step and the output common mode.
      - minor
-     - A V-to-I servo forces 0.2925 vdd across four R_F units, and the DAC and level-shift currents are mirrored from it. Its DC loop gain is only about 10 (19.7 dB at slow_cold), which leaves ``vs`` 4.2 to 4.7 % low at every corner. The MSB step first ran from 276 mV at slow_cold to 386 mV at fast_cold, because the DAC's mirrors copied at unequal drain voltages. With cascodes on the fold and on the DAC's NMOS reference it runs from 280.5 to 358.2 mV (failure note "MSB step over the corners").
+     - A V-to-I servo forces 0.2925 vdd across four R_F units, and the DAC and level-shift currents are mirrored from it. Its DC loop gain is only about 10 (19.7 dB at slow_cold), which leaves ``vs`` 4.2 to 4.7 % low at every corner. The MSB step first ran from 276 mV at slow_cold to 386 mV at fast_cold, because the DAC's mirrors copied at unequal drain voltages. With cascodes on the fold and on the DAC's NMOS reference it runs from 280.2 to 358.1 mV (failure note "MSB step over the corners").
      - loop, pm_ref; step, msb_step.
    * - R7
      - Supply budget low.
@@ -65,7 +65,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - case 1
      - The open C_F plate holds the untrimmed offset through the search, and at reconnection the output steps back and decays with R_F C_F, so 25 mV is reached only 740 to 810 ns after release.
      - serious
-     - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 100 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: 4.29 to 5.51 mV over corners, 0.22 to 8.68 mV in magnitude over the samples.
+     - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 100 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: 2.68 to 3.83 mV over corners, 0.75 to 8.29 mV in magnitude over the samples.
      - calibrate, rows settled (every corner) and settled_mismatch (10 samples).
    * - case 2
      - The offset is trimmed at one OTA current and used at another.
@@ -75,32 +75,32 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - case 3
      - R_F C_F2 plus noise gain over 2 pi GBW was 10 to 14 ns, against 9 ns.
      - serious
-     - Fixed with the calibration GBW of R17. The step time constant with the LO running is 4.42 to 6.97 ns (calibrate), and the MSB trial is within 2.75 mV of its final level at the strobe at slow_hot, over the 2.5 mV row (step, pending).
+     - Fixed with the calibration GBW of R17. The step time constant with the LO running is 4.34 to 7.12 ns (calibrate), and the MSB trial is within 2.80 mV of its final level at the strobe at slow_hot on the extracted core, over the 2.5 mV row (step, pending after three attempts).
      - calibrate, tau_ns; step, trial_error at every corner.
    * - DAC step
      - With the LO running the DAC step is 7.7 mV instead of 10 mV, and each trial has a slow tail of about 8 %.
      - serious
-     - Fixed by the OTA gain of R13. The MSB step is 331 mV at typ.
+     - Fixed by the OTA gain of R13. The MSB step is 318 mV at typ.
      - step, msb_step.
    * - R11
      - The trim was found at one OTA current and used at another: 42.4 mV in sample 4.
      - serious
-     - The folded-cascode OTA runs the same currents in both modes. Only the switched part of its compensation capacitance and the C_F path change with ``cal``. The output shift between the modes at a fixed code is under 0.001 mV in the 10 samples, and the residual after trim is -1.94 to 9.03 mV over the samples.
+     - The folded-cascode OTA runs the same currents in both modes. Only the switched part of its compensation capacitance and the C_F path change with ``cal``. The output shift between the modes at a fixed code is under 0.001 mV in the 10 samples, and the residual after trim is -8.32 to 4.63 mV over the samples.
      - offset_mismatch; mode_shift in 10 samples (modes bench).
    * - R12
      - The residual was read before the output had settled.
      - serious
-     - ``meas.calibrate`` fails when the LO-period average of the output moves by more than 1 mV over the last R_F C_F (105 ns) of the run. The run ends at 660 ns.
+     - ``meas.calibrate`` fails when the LO-period average of the output moves by more than 1 mV over the last R_F C_F (105 ns) of the run. The run ends at 740 ns, long enough for the reconnection tail of the mismatch samples (failure note "Reconnection tail in the mismatch samples").
      - a measurement test with a drifting record; every calibrate row.
    * - R13
      - The OTA's loaded DC gain was 43 dB.
      - serious
-     - Folded-cascode first stage with cascoded loads and a local common-mode loop that senses with MOS gates. The loaded DC gain is 66.0 to 76.0 dB over corners. At the crossing ff, 1.08 V, 85 C it is 57.8 dB ("Crossed corners").
+     - Folded-cascode first stage with cascoded loads and a local common-mode loop that senses with MOS gates. The loaded DC gain is 65.7 to 75.8 dB over corners. At the crossing ff, 1.08 V, 85 C it is 57.6 dB ("Crossed corners"), which is listed.
      - dc_gain at every corner (loop); step.
    * - R14
      - The corner runs did not reach the MSB boundary.
      - serious
-     - Two rows at slow_cold set a tone at the corner's conversion phase (4.3 deg from a cosine in the gain bench) for an untrimmed offset of about 0.9 of the 276 mV MSB step. They read +246.8 and -247.3 mV before trim, end at codes -28 and +28, and leave +1.85 and -1.86 mV.
+     - Two rows at slow_cold set a tone at the corner's conversion phase (4.3 deg from a cosine in the gain bench) for an untrimmed offset of about 0.9 of the MSB step (276 mV when they were set, 280 mV now). They read +253.0 and -249.6 mV before trim, end at codes -28 and +28, and leave +3.71 and -0.43 mV.
      - cal_msb_pos and cal_msb_neg.
    * - R15
      - The code passed through the opposite polarity for about 100 ps.
@@ -111,16 +111,16 @@ The plan was reviewed before design by readers who worked concrete cases by hand
      - A switch in the Miller branch cannot close at slow_cold.
      - serious
      - The switched capacitors return to the fold nodes, the NMOS cascodes' sources, near 0.2 V at slow_cold, where a 10 um switch is 136 ohm. Their open plates float in calibration and are shorted together in the catch-up slot (failure note "Open compensation plates at reconnection").
-     - loop at slow_cold, pm_rx; the planted fault that drives the switches with the wrong polarity.
+     - loop at slow_cold, pm_rx; the planted fault that drives the switches with the wrong polarity, in the schematic and in the drawn OTA.
    * - R17
      - 500 MHz of calibration GBW leaves the MSB trial 6 to 10 mV short.
      - serious
-     - Calibration GBW of 0.79 GHz at the slow corners, 1.05 GHz at typ and 1.38 GHz at fast_cold (scratch AC deck), pm_cal 53.3 to 59.0 deg. The trial error is still 2.75 mV at slow_hot, from the C_F tracking tail rather than the loop (failure note "Trial error against an unsettled level").
+     - Calibration GBW of 0.79 GHz at the slow corners, 1.05 GHz at typ and 1.38 GHz at fast_cold (scratch AC deck), pm_cal 51.3 to 57.4 deg with the OTA extracted. The trial error is still 2.80 mV at slow_hot on the extracted core, from the C_F tracking tail rather than the loop (failure note "Trial error against an unsettled level").
      - step, trial_error (pending); loop, pm_cal; the boundary rows.
    * - R18
      - No single tracking resistor meets both the trial error and the 500 ns row.
      - serious
-     - On the last decision ``done`` rises and ``cal`` falls on the next falling edge of the delayed clock, 24.5 ns later. In that slot C_F tracks through about 100 ohm (160 ohm at slow_cold). The tracking resistor during the search is 2.3 kohm.
+     - On the last decision ``done`` rises and ``cal`` falls on the next falling edge of the delayed clock, 24.5 ns later. In that slot C_F tracks through about 100 ohm (160 ohm at slow_cold). The tracking resistor during the search is 2.3 kohm. A third attempt returned the tracking current to the outputs through a cross-coupled pair, which met the trial error but slowed start-up to 2.7 to 10.5 us, so it was taken out and the trial error row stays pending.
      - settled and settled_mismatch; catchup; step.
    * - R19
      - The standing half unit settled with R_F C_F.
@@ -130,7 +130,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R20
      - The calibrate runs alone fill CI.
      - serious
-     - One sign cross-switch in the DAC (158 to 65 MOS), reset released at 17 ns and the run ending at 660 ns, and ``reltol=5e-3``, checked against a ``reltol=1e-4`` reference within 0.001 mV. Side by side at slow_cold on this machine, a calibrate run costs 10.5 CPU-minutes against 29.8 for the first cut. The typical ``rfamp`` cases run in ``make rfamp``.
+     - One sign cross-switch in the DAC (158 to 65 MOS), reset released at 17 ns and the run ending at 660 ns (740 ns since the reconnection tail of the mismatch samples), and ``reltol=5e-3``, checked against a ``reltol=1e-4`` reference within 0.001 mV. Side by side at slow_cold on this machine, a calibrate run costs 10.5 CPU-minutes against 29.8 for the first cut. The typical ``rfamp`` cases run in ``make rfamp``.
      - the CPU total that CI prints; README.
    * - R21
      - A negative miss passed the offset rows.

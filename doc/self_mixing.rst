@@ -1,7 +1,7 @@
 Self-mixing cases
 =================
 
-``make rfamp`` runs the calibrate bench at typ with an RF tone at the LO frequency standing for LO self-mixing through the LNA. The tone has a differential EMF of ``rfamp`` through the 200 ohm source, at the phase of a sine (``rfphase=0``). These cases were rows at typ until the boundary rows at slow_cold replaced them in CI. The figures below come from one such run on the schematic, on the revision whose figures the README gives.
+``make rfamp`` runs the calibrate bench at typ with an RF tone at the LO frequency standing for LO self-mixing through the LNA. The tone has a differential EMF of ``rfamp`` through the 200 ohm source, at the phase of a sine (``rfphase=0``). These cases were rows at typ until the boundary rows at slow_cold replaced them in CI. The figures below come from one such run on the schematic, on an earlier revision: before the quad, OTA and CMFB were drawn, before the cascodes on the DAC's references, and with the run ending at 660 ns. The cases have not been run again since.
 
 .. list-table::
    :header-rows: 1

@@ -9,8 +9,7 @@ from meas.signals import MeasureError, edge_time, moving_average
 MSB = 32
 STROBE_AFTER = 40e-9
 SETTLED_AFTER = 160e-9
-# the late readings scatter by up to about 0.1 mV at the bench's tolerance, so moves below that
-# leave no tail to extrapolate
+# late readings that move by less than twice this leave no tail to extrapolate
 SCATTER = 0.1e-3
 READINGS = 10
 TAUS = np.geomspace(5e-9, 400e-9, 200)

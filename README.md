@@ -21,37 +21,37 @@ Every device is sg13_lv MOS, cap_cmim or rppd, at 1.2 V (1.08 to 1.32 V) from -4
 
 ## Results
 
-All figures come from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the behavioural model is not built. Unless a row says otherwise, they come from one full `signoff run signoff/tune_null.toml` (the CI run of this revision) at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`. The bias and the DAC's references changed after that run (failure note "MSB step over the corners"). The two step rows come from the step bench on the changed circuit, and the calibrate figures have not been run on it.
+mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them, and the behavioural model is not built. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (the CI run of this revision) at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every row, because not every cell is drawn.
 
 | figure | limit | worst | range | status |
 |---|---|---|---|---|
-| residual offset after trim | -25 to 25 mV | 5.93 mV (fast_cold) | 4.43 to 5.93 mV, -0.43 to -0.13 mV before trim | met |
-| residual offset, 10 mismatch samples | -25 to 25 mV | 9.03 mV (sample 5) | -1.94 to 9.03 mV, -20.5 to 53.8 mV before trim | met |
-| offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 8.68 mV (sample 5) | 4.29 to 5.51 mV over corners, 0.22 to 8.68 mV in the samples | met |
-| residual at the MSB boundary, slow_cold, untrimmed +246.8 and -247.3 mV | -25 to 25 mV (project rows) | -1.86 mV | +1.85 and -1.86 mV, codes -28 and +28 | met |
-| calibration time, reset released just after a delayed clock edge | 500 ns | 445.7 ns (slow_hot) | 443.3 to 445.7 ns | met |
-| catch-up slot, `done` to the fall of `cal` | 20 to 30 ns (project row) | 24.3 ns (fast_cold) | 24.3 to 24.5 ns | met |
+| residual offset after trim | -25 to 25 mV | -3.21 mV (fast_cold) | -3.21 to -2.86 mV, 1.73 to 2.54 mV before trim | met |
+| residual offset, 10 mismatch samples | -25 to 25 mV | -8.32 mV (sample 1) | -8.32 to 4.63 mV, -80.6 to 24.9 mV before trim | met |
+| offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 8.29 mV (sample 1) | 2.68 to 3.83 mV over corners, 0.75 to 8.29 mV in the samples | met |
+| residual at the MSB boundary, slow_cold, untrimmed +253.0 and -249.6 mV | -25 to 25 mV (project rows) | +3.71 mV | +3.71 and -0.43 mV, codes -28 and +28 | met |
+| calibration time, reset released just after a delayed clock edge | 500 ns | 445.8 ns (slow_hot) | 443.2 to 445.8 ns | met |
+| catch-up slot, `done` to the fall of `cal` | 20 to 30 ns (project row) | 24.3 ns (typ) | 24.3 to 24.5 ns | met |
 | time at the opposite code polarity | 0 ns (project row) | 0 ns | 0 ns at every corner and sample | met |
-| supply current after calibration | 5.5 mA | 4.38 mA (typ) | typ only; 3.25 to 4.77 mA over corners | met |
-| DC conversion gain, capacitor removed | 18 to 24 dB | 21.44 dB | 21.44 to 21.78 dB | met |
-| HD3 at 600 mVpp, 1 MHz | -45 dBc | -83.0 dBc (slow_hot) | -91.4 to -83.0 dBc | met on the schematic; the limit is for the extracted core |
-| receive loop margin | 50 deg | 72.9 deg (fast_cold) | 72.9 to 85.7 deg | met |
-| calibration loop margin | 45 deg | 53.3 deg (fast_cold) | 53.3 to 59.0 deg | met |
-| CMFB margin, worse mode | 45 deg | 57.0 deg (fast_cold) | 57.0 to 65.8 deg | met |
-| V-to-I servo margin | 45 deg | 92.2 deg (fast_cold) | 92.2 to 95.9 deg | met |
-| loaded DC gain of the OTA | 60 dB (project row) | 66.0 dB (slow_hot) | 66.0 to 76.0 dB | met |
-| MSB step, calibration mode, LO running | 270 to 370 mV (project row) | 358.2 mV (fast_cold) | 280.5 to 358.2 mV, step bench run alone at each corner after the DAC reference fix | met |
-| MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 2.74 mV (slow_hot) | 1.15 to 2.74 mV, step bench run alone at each corner after the DAC reference fix | missed at slow_hot, pending |
-| output shift between modes at a fixed code, 10 samples | 3 mV (project row) | 0.0003 mV | under 0.001 mV | met |
+| supply current after calibration | 5.5 mA | 4.01 mA (typ) | typ only; 2.92 to 4.35 mA over corners | met |
+| DC conversion gain, capacitor removed | 18 to 24 dB | 21.45 dB | 21.45 to 21.90 dB | met |
+| HD3 at 600 mVpp, 1 MHz, extracted core | -45 dBc | -83.2 dBc (slow_hot) | -91.4 to -83.2 dBc | met |
+| receive loop margin | 50 deg | 70.1 deg (fast_cold) | 70.1 to 84.1 deg | met |
+| calibration loop margin | 45 deg | 51.3 deg (fast_cold) | 51.3 to 57.4 deg | met |
+| CMFB margin, worse mode | 45 deg | 58.0 deg (fast_cold) | 58.0 to 67.5 deg | met |
+| V-to-I servo margin | 45 deg | 92.3 deg (fast_cold) | 92.3 to 96.0 deg | met |
+| loaded DC gain of the OTA | 60 dB (project row) | 65.7 dB (slow_hot) | 65.7 to 75.8 dB | met |
+| MSB step, calibration mode, LO running | 270 to 370 mV (project row) | 358.1 mV (fast_cold) | 280.2 to 358.1 mV | met |
+| MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 2.80 mV (slow_hot) | 1.00 to 2.80 mV | missed at slow_hot after three attempts, pending |
+| output shift between modes at a fixed code, 10 samples | 3 mV (project row) | 0.0004 mV | under 0.001 mV | met |
 | start-up after a 10 us supply ramp | 2 us | 0 us | settled as the ramp ends | met |
-| calibration step time constant, LO running | | 6.97 ns (slow_cold) | 4.42 to 6.97 ns | printed as tau_ns |
-| output noise, 10 kHz to 1 MHz, .noise estimate with the switches biased on and the source at the quad | 0.3 mVrms (stretch) | 0.465 mVrms (slow_hot) | 0.348 to 0.465 mVrms | missed, pending |
+| calibration step time constant, LO running | | 7.12 ns (slow_cold) | 4.34 to 7.12 ns | printed as tau_ns |
+| output noise, 10 kHz to 1 MHz, .noise estimate with the switches biased on and the source at the quad | 0.3 mVrms (stretch) | 0.467 mVrms (slow_hot) | 0.349 to 0.467 mVrms | missed, pending |
 | model gain error, model yield | 0.5 dB, 99 % | | | not built, pending |
 | logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 | | | not built, pending |
 
 ![calibration at typ](doc/calibrate_typ.png)
 
-The plot is the calibration transient at typ on the schematic, written by `make calibrate` and copied into `doc/`. The untrimmed offset is near zero, so the search tries every bit and ends at code 0; the half unit then moves the output by half a step.
+The plot is the calibration transient at typ with the extracted core, written by `make calibrate` on this revision and copied into `doc/`. The untrimmed offset is near zero, so the search tries every bit and ends at code 0; the half unit then moves the output by half a step.
 
 Outside CI, `make crossed` runs the short benches at four crossings of process, supply, temperature and passives ("Crossed corners" in `doc/`), and `make rfamp` runs the self-mixing cases at typ ("Self-mixing cases"). Both record misses as well as passes.
 
@@ -61,9 +61,9 @@ mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, ea
 
 | cell | area | wiring | row | extracted, four corners |
 |---|---|---|---|---|
-| mixer_quad | 317 um2 | 45 fF | on-resistance of one switch at the TIA's virtual ground, at most 90 ohm | 23.5 to 51.0 ohm |
-| ota | 15,114 um2 | 598 fF | loaded DC gain with R_F, the level shift and the latch as its load, at least 60 dB | 67.5 to 72.9 dB |
-| cmfb | 2,247 um2 | 103 fF | bandwidth from the virtual grounds' common mode to the output-stage current, at least 40 MHz | 43.1 to 54.9 MHz |
+| mixer_quad | 333 um2 | 43 fF | on-resistance of one switch at the TIA's virtual ground, at most 90 ohm | 23.5 to 51.0 ohm |
+| ota | 15,114 um2 | 598 fF | loaded DC gain with R_F, the level shift and the latch as its load, at least 60 dB | 67.6 to 72.9 dB |
+| cmfb | 2,214 um2 | 88 fF | bandwidth from the virtual grounds' common mode to the output-stage current, at least 40 MHz | 43.3 to 55.1 MHz |
 
 The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 between dummies. The OTA's input pair is ABBA three times between dummies, and its loads and second stage are interdigitated, one tap ring to a row. Each CMFB pair is common-centroid, with the two tails about the reference. The pictures are `doc/layout_mixer_quad.png`, `doc/layout_ota.png` and `doc/layout_cmfb.png`, rendered by `make layout-png`.
 
@@ -71,7 +71,7 @@ The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 
 
 ### CI time
 
-The CI run of this revision took 35 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 242.5 CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it. On a 2-core machine the same work would take about 125 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
+The CI run of this revision took 37 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 269.4 CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it, each now 80 ns longer for the mismatch samples' reconnection tail (failure note "Reconnection tail in the mismatch samples"), and the step bench doubled its cost at a tighter tolerance. On a 2-core machine the same work would take about 140 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
