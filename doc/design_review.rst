@@ -30,7 +30,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R4
      - CI over 120 minutes on two cores.
      - serious
-     - Still open for two cores. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20). The whole CI run took 37 minutes on 8 cores, 269.4 CPU-minutes, about 140 minutes on two cores. The drawn cells' parallel fingers are merged before simulation, which keeps the extracted OTA at its schematic's 39 MOS.
+     - Still open for two cores. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20). The whole CI run took 41 minutes on 8 cores, 298.0 CPU-minutes, about 150 minutes on two cores. The drawn cells' parallel fingers are merged before simulation, which keeps the extracted OTA at its schematic's 39 MOS.
      - the CPU total that every CI run prints.
    * - R5
      - Corner runs never exercise the search.
