@@ -71,7 +71,7 @@ The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 
 
 ### CI time
 
-The CI run of this revision took 41 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 298.0 CPU-minutes in all (the same code took 37 minutes and 269.4 CPU-minutes in the run before, which differed only in documents); `.ci/run` prints both at its end. The 16 calibrate runs are most of it, each now 80 ns longer for the mismatch samples' reconnection tail (failure note "Reconnection tail in the mismatch samples"), and the step bench doubled its cost at a tighter tolerance. On a 2-core machine the same work would take about 150 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
+The CI run of this revision took 41 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 298.0 CPU-minutes in all (the same code took 37 minutes and 269.4 CPU-minutes in the run before, whose code differed by one comment); `.ci/run` prints both at its end. The 16 calibrate runs are most of it, each now 80 ns longer for the mismatch samples' reconnection tail (failure note "Reconnection tail in the mismatch samples"), and the step bench doubled its cost at a tighter tolerance. On a 2-core machine the same work would take about 150 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
