@@ -343,7 +343,7 @@ def ota(layout):
     trim = unit("nmos", 4, 0.5, 2)
     nmos_rows = [
         # second stage and mode inverter
-        (alternate((("outp", "xp", "vss"), sense), (("outn", "xn", "vss"), sense), 10)
+        (alternate((("outp", "xp", "vss"), sense), (("outn", "xn", "vss"), sense), 8)
          + [(("calb", "cal", "vss"), unit("nmos", 1, 0.13))],
          {"calb": 0.35, "outp": 0.95, "outn": 1.55}, ["xp", "cal", "xn"]),
         # compensation switches
@@ -351,12 +351,12 @@ def ota(layout):
           (("sp", "done", "hm"), switch), (("hm", "cal", "sn"), switch)],
          {"sp": 0.35, "hm": 0.95, "sn": 1.55, "fp": 2.5, "fn": 4.2}, ["calb", "done", "cal"]),
         # local common-mode loop
-        ([(("sd", "xp", "vss"), unit("nmos", 1, 0.5)), (("sd", "xn", "vss"), unit("nmos", 1, 0.5)),
+        ([(("sd", "xp", "vss"), unit("nmos", 0.8, 0.5)), (("sd", "xn", "vss"), unit("nmos", 0.8, 0.5)),
           (("vnx", "vnd", "vss"), unit("nmos", 4, 0.5, 2)), (("vnd", "vcs", "vnx"), sink)],
          {"sd": 0.5, "vnx": 1.3, "vnd": 2.1}, ["xp", "vnd", "xn", "vcs"]),
         # sink reference and cascode bias
         ([(("vcs", "vcs", "vcx"), unit("nmos", 16, 0.5, 4)), (("vsf", "vcs", "vsx"), sink),
-          (("vsx", "vsf", "vss"), sink), (("vpc", "vsf", "vss"), sink), (("vcx", "vcs", "vss"), unit("nmos", 1, 0.7))],
+          (("vsx", "vsf", "vss"), sink), (("vpc", "vsf", "vss"), sink), (("vcx", "vcs", "vss"), unit("nmos", 1.15, 0.7))],
          {"vcx": 0.45, "vcs": 1.2, "vsf": 1.95, "vsx": 2.7, "vpc": 3.45}, ["vcs", "vsf"]),
         # cascodes
         (alternate((("xn", "vcs", "fn"), sink), (("xp", "vcs", "fp"), sink), 8),
@@ -377,7 +377,7 @@ def ota(layout):
     pmos_rows = [
         # mirror, cascode bias and mode inverter
         ([(("sd", "sd", "vdd"), unit("pmos", 6, 0.2)), (("vnd", "sd", "vdd"), unit("pmos", 6, 0.2)),
-          (("vpx", "vpc", "vdd"), unit("pmos", 2, 0.6)), (("calb", "cal", "vdd"), unit("pmos", 2, 0.13))],
+          (("vpx", "vpc", "vdd"), unit("pmos", 2.6, 0.6)), (("calb", "cal", "vdd"), unit("pmos", 2, 0.13))],
          {"vpx": 0.45, "calb": 1.3, "sd": 2.5, "vnd": 3.5}, ["sd", "vpc", "cal"]),
         # load cascodes
         ([(("vpc", "vpc", "vpx"), unit("pmos", 15, 0.3, 3))]

@@ -11,9 +11,9 @@ xnbp vpc vsf vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ 30 uA out of the pmos casco
 
 * cascode bias stacks
 xncb vcs vcs vcx vss sg13_lv_nmos w=16u l=0.5u ng=4 $ cascode density, 1.7 uA/um at gm/id 18
-xncs vcx vcs vss vss sg13_lv_nmos w=1u l=0.7u $ in triode, fold nodes at 0.28 V at typ and 0.20 V at slow_cold
+xncs vcx vcs vss vss sg13_lv_nmos w=1.15u l=0.7u $ in triode, fold nodes at 0.26 V at typ, 0.19 V at slow_cold, 0.32 V at ff 1.08 V 85 C
 xpcb vpc vpc vpx vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ cascode density, 2 uA/um at gm/id 13
-xpcs vpx vpc vdd vdd sg13_lv_pmos w=2u l=0.6u $ in triode, 0.32 V under the load sources
+xpcs vpx vpc vdd vdd sg13_lv_pmos w=2.6u l=0.6u $ in triode, 0.29 V under the load sources at typ
 
 * input pair
 xm1 fn inn tail vdd sg13_lv_pmos w=90u l=0.3u ng=18 $ 156 uA at gm/id 14, 1.7 uA/um
@@ -35,16 +35,16 @@ xm10 lp ib vdd vdd sg13_lv_pmos w=25.32u l=0.5u ng=4 $ matches xm9
 
 * local common-mode loop, sensed at the second-stage gates
 * with this loop open the rest is unstable through the tail's output conductance, so its return ratio starts at -180 deg
-xmsa sd xp vss vss sg13_lv_nmos w=1u l=0.5u $ 14 uA at the second stage's density, sets its current
-xmsb sd xn vss vss sg13_lv_nmos w=1u l=0.5u $ matches xmsa
+xmsa sd xp vss vss sg13_lv_nmos w=0.8u l=0.5u $ 14 uA at the second stage's density, sets its current
+xmsb sd xn vss vss sg13_lv_nmos w=0.8u l=0.5u $ matches xmsa
 xmsd sd sd vdd vdd sg13_lv_pmos w=6u l=0.2u $ 28 uA, short for a fast mirror
 xmsm vnd sd vdd vdd sg13_lv_pmos w=6u l=0.2u $ mirrors xmsd
 xnd vnx vnd vss vss sg13_lv_nmos w=4u l=0.5u ng=2 $ 30 uA at gm/id 11
 xndc vnd vcs vnx vss sg13_lv_nmos w=8u l=0.5u ng=2 $ holds xnd at the fold voltage
 
 * second stage
-xm5 outp xp vss vss sg13_lv_nmos w=40u l=0.5u ng=20 $ 580 uA at gm/id 8.5, forty sense devices
-xm6 outn xn vss vss sg13_lv_nmos w=40u l=0.5u ng=20 $ matches xm5
+xm5 outp xp vss vss sg13_lv_nmos w=32u l=0.5u ng=16 $ 580 uA at gm/id 7.3, forty sense devices; dense for gate voltage, cascode room at ff hot
+xm6 outn xn vss vss sg13_lv_nmos w=32u l=0.5u ng=16 $ matches xm5
 xm7 outp cmc vdd vdd sg13_lv_pmos w=230u l=0.5u ng=10 $ 580 uA plus 120 uA level shift, gm/id 9
 xm8 outn cmc vdd vdd sg13_lv_pmos w=230u l=0.5u ng=10 $ matches xm7
 
