@@ -388,7 +388,7 @@ def ota(layout):
          {"fn": 0.6, "tail": 1.8, "fp": 3.0}, ["inn", "inp"]),
         # reference, tail and load sources
         ([(("ib", "ib", "vdd"), mirror), (("vsf", "ib", "vdd"), mirror), (("vcs", "ib", "vdd"), mirror)]
-         + alternate((("ln", "ib", "vdd"), mirror), (("lp", "ib", "vdd"), mirror), 4)
+         + alternate((("ln", "ib", "vdd"), mirror), (("lp", "ib", "vdd"), mirror), 6)
          + [(("tail", "ib", "vdd"), unit("pmos", 37.98, 0.5, 6))] * 4,
          {"ib": 0.6, "vsf": 1.5, "vcs": 2.4, "ln": 3.3, "lp": 4.2, "tail": 5.1}, ["ib"]),
         # second stage loads
