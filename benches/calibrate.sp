@@ -16,8 +16,10 @@ calibrate: tune_null with the sar in d_cosim, lo running, rf terminated
 .param tstop=740n
 .csparam tstop={tstop}
 
-* reltol 5e-3 halves the time points; against a reltol 1e-4 run the residual moved by under 0.5 mv
-.option reltol=5e-3
+* reltol 5e-3 halves the time points; against a reltol 1e-4 run the residual moved by under 0.5 mv.
+* make rfamp runs at 1e-3, since at 5e-3 a 94 mv tone leaves about 1 mv of solver noise on the output
+.param reltol=5e-3
+.csparam reltol={reltol}
 
 vdd vdd 0 {vdd}
 
@@ -44,6 +46,7 @@ xdut rfp rfn lop lon clk rst_n outp outn done vdd 0 tune_null
 
 .control
 set num_threads=1
+option reltol=$&reltol
 save v(outp) v(outn) v(rst_n) v(done) v(vdd) i(vdd) v(xdut.cal) v(xdut.sign) v(xdut.m5) v(xdut.m4) v(xdut.m3) v(xdut.m2) v(xdut.m1) v(xdut.m0)
 tran 20p $&tstop 0 20p
 let cal = v(xdut.cal)

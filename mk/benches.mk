@@ -15,7 +15,7 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 
 # self-mixing cases at typ, outside ci
 rfamp: all
-	signoff sim $(CONFIG) calibrate --corner typ --samples 0 --at rfamp=$(RFAMP) --at rfphase=0 -j $(JOBS) --out $(BUILD)/signoff/rfamp
+	signoff sim $(CONFIG) calibrate --corner typ --samples 0 --at rfamp=$(RFAMP) --at rfphase=0 --at reltol=1e-3 -j $(JOBS) --out $(BUILD)/signoff/rfamp
 
 # crossings of process, supply, temperature and passives, outside ci
 crossed: all
