@@ -362,7 +362,7 @@ def ota(layout):
         (alternate((("xn", "vcs", "fn"), sink), (("xp", "vcs", "fp"), sink), 8),
          {"xn": 0.5, "fn": 1.3, "fp": 2.5, "xp": 3.3}, ["vcs"]),
         # fold sinks
-        (alternate((("fn", "vsf", "vss"), sink), (("fp", "vsf", "vss"), sink), 8)
+        (alternate((("fn", "vsf", "vss"), unit("nmos", 4, 0.5)), (("fp", "vsf", "vss"), unit("nmos", 4, 0.5)), 20)
          + alternate((("fn", "vnd", "vss"), trim), (("fp", "vnd", "vss"), trim), 6),
          {"fn": 0.5, "fp": 1.4}, ["vsf", "vnd"]),
     ]
@@ -388,7 +388,7 @@ def ota(layout):
          {"fn": 0.6, "tail": 1.8, "fp": 3.0}, ["inn", "inp"]),
         # reference, tail and load sources
         ([(("ib", "ib", "vdd"), mirror), (("vsf", "ib", "vdd"), mirror), (("vcs", "ib", "vdd"), mirror)]
-         + alternate((("ln", "ib", "vdd"), mirror), (("lp", "ib", "vdd"), mirror), 6)
+         + alternate((("ln", "ib", "vdd"), unit("pmos", 6.33, 0.5)), (("lp", "ib", "vdd"), unit("pmos", 6.33, 0.5)), 12)
          + [(("tail", "ib", "vdd"), unit("pmos", 37.98, 0.5, 6))] * 4,
          {"ib": 0.6, "vsf": 1.5, "vcs": 2.4, "ln": 3.3, "lp": 4.2, "tail": 5.1}, ["ib"]),
         # second stage loads

@@ -20,9 +20,9 @@ xm1 fn inn tail vdd sg13_lv_pmos w=90u l=0.3u ng=18 $ 156 uA at gm/id 14, 1.7 uA
 xm2 fp inp tail vdd sg13_lv_pmos w=90u l=0.3u ng=18 $ matches xm1
 
 * fold sinks, a fixed part and a part set by the local common-mode loop
-xm3 fn vsf vss vss sg13_lv_nmos w=32u l=0.5u ng=8 $ 114 uA, four sink references
-xm4 fp vsf vss vss sg13_lv_nmos w=32u l=0.5u ng=8 $ matches xm3
-xm3k fn vnd vss vss sg13_lv_nmos w=12u l=0.5u ng=6 $ 119 uA, three times xnd
+xm3 fn vsf vss vss sg13_lv_nmos w=40u l=0.5u ng=10 $ 141 uA, five sink references
+xm4 fp vsf vss vss sg13_lv_nmos w=40u l=0.5u ng=10 $ matches xm3
+xm3k fn vnd vss vss sg13_lv_nmos w=12u l=0.5u ng=6 $ 91 uA, three times xnd
 xm4k fp vnd vss vss sg13_lv_nmos w=12u l=0.5u ng=6 $ matches xm3k
 
 * cascodes and loads
@@ -35,17 +35,17 @@ xm10 lp ib vdd vdd sg13_lv_pmos w=37.98u l=0.5u ng=6 $ matches xm9
 
 * local common-mode loop, sensed at the second-stage gates
 * with this loop open the rest is unstable through the tail's output conductance, so its return ratio starts at -180 deg
-xmsa sd xp vss vss sg13_lv_nmos w=0.8u l=0.5u $ 19 uA at the second stage's density, sets its current
+xmsa sd xp vss vss sg13_lv_nmos w=0.8u l=0.5u $ 14 uA at the second stage's density, sets its current
 xmsb sd xn vss vss sg13_lv_nmos w=0.8u l=0.5u $ matches xmsa
 xmsd sd sd vdd vdd sg13_lv_pmos w=6u l=0.2u $ 28 uA, short for a fast mirror
 xmsm vnd sd vdd vdd sg13_lv_pmos w=6u l=0.2u $ mirrors xmsd
-xnd vnx vnd vss vss sg13_lv_nmos w=4u l=0.5u ng=2 $ 38 uA at gm/id 10
+xnd vnx vnd vss vss sg13_lv_nmos w=4u l=0.5u ng=2 $ 30 uA at gm/id 11
 xndc vnd vcs vnx vss sg13_lv_nmos w=8u l=0.5u ng=2 $ holds xnd at the fold voltage
 
 * second stage
-xm5 outp xp vss vss sg13_lv_nmos w=32u l=0.5u ng=16 $ 760 uA at gm/id 6.9, forty sense devices; dense for gate voltage, cascode room at ff hot
+xm5 outp xp vss vss sg13_lv_nmos w=32u l=0.5u ng=16 $ 580 uA at gm/id 7.7, forty sense devices; dense for gate voltage, cascode room at ff hot
 xm6 outn xn vss vss sg13_lv_nmos w=32u l=0.5u ng=16 $ matches xm5
-xm7 outp cmc vdd vdd sg13_lv_pmos w=230u l=0.5u ng=10 $ 760 uA plus 120 uA level shift, gm/id 8
+xm7 outp cmc vdd vdd sg13_lv_pmos w=230u l=0.5u ng=10 $ 580 uA plus 120 uA level shift, gm/id 9
 xm8 outn cmc vdd vdd sg13_lv_pmos w=230u l=0.5u ng=10 $ matches xm7
 
 * cascode compensation, switched part open in calibration
