@@ -15,12 +15,12 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R1
      - With the LO running, each virtual ground sees about 130 ohm, so the noise gain is about 21 and a 150 MHz OTA gives a 21 ns step time constant. A +250 mV offset keeps the MSB wrongly.
      - serious
-     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.9 to 6.2 ns over corners), C_F2 is 1 pF, and in calibration the OTA drops the switched part of its compensation, for a calibration GBW of 0.79 to 1.38 GHz over the corners (scratch AC deck). The step time constant with the LO running is 4.34 to 7.12 ns over corners (calibrate).
+     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.9 to 6.2 ns over corners), C_F2 is 1 pF, and in calibration the OTA drops the switched part of its compensation, for a calibration GBW of 0.79 to 1.38 GHz over the corners (scratch AC deck). The step time constant with the LO running is 4.26 to 7.07 ns over corners (calibrate).
      - calibrate at every corner and in 10 samples, the boundary rows cal_msb_pos and cal_msb_neg, trial_error at every corner, and ``make rfamp`` outside CI. model_yield is not built yet.
    * - R2
      - A C_F switch at the output plate cannot close at slow_cold.
      - serious
-     - A 75 um NMOS switch at the virtual-ground plate. The open plate tracks the output (case 1). With the quad, OTA and CMFB extracted, HD3 is -91.4 to -83.2 dBc and pm_rx 70.1 to 84.1 deg over corners. The first drawn OTA lost the receive margin to wiring at the second-stage gates (failure note "Receive margin lost to wiring at the second-stage gates").
+     - A 75 um NMOS switch at the virtual-ground plate. The open plate tracks the output (case 1). With the quad, OTA and CMFB extracted, HD3 is -90.5 to -82.0 dBc and pm_rx 77.6 to 86.4 deg over corners. The first drawn OTA lost the receive margin to wiring at the second-stage gates (failure note "Receive margin lost to wiring at the second-stage gates").
      - hd3 at every corner on the extracted core, loop at every corner, calibrate's settled and residual figures.
    * - R3
      - pm_cal near 37 to 44 deg with C_F2 of 1 pF at 150 MHz of GBW.
@@ -30,12 +30,12 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R4
      - CI over 120 minutes on two cores.
      - serious
-     - Still open for two cores. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20). The whole CI run took 41 minutes on 8 cores, 298.0 CPU-minutes, about 150 minutes on two cores. The drawn cells' parallel fingers are merged before simulation, which keeps the extracted OTA at its schematic's 39 MOS.
+     - Still open for two cores. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20). The whole CI run took 43 minutes on 8 cores, 292.1 CPU-minutes, about 146 minutes on two cores. The drawn cells' parallel fingers are merged before simulation, which keeps the extracted OTA at its schematic's 39 MOS.
      - the CPU total that every CI run prints.
    * - R5
      - Corner runs never exercise the search.
      - serious
-     - The calibrate bench takes ``rfamp``, a tone at the LO frequency standing for self-mixing, and ``rfphase``, its phase. The boundary rows put the untrimmed offset at about 0.9 of the MSB step (R14). The cases near -400, -150, +150 and +400 mV at typ run in ``make rfamp``, outside CI (results in "Self-mixing cases").
+     - The calibrate bench takes ``rfamp``, a tone at the LO frequency standing for self-mixing, and ``rfphase``, its phase. The boundary rows put the untrimmed offset at about 0.9 of the MSB step (R14). The cases near -620, -230, +240 and +620 mV at typ run in ``make rfamp``, outside CI (results in "Self-mixing cases").
      - the project rows cal_msb_pos and cal_msb_neg, and ``make rfamp``.
    * - R6
      - Constant-gm currents move the DAC step and the output common mode.
@@ -75,7 +75,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - case 3
      - R_F C_F2 plus noise gain over 2 pi GBW was 10 to 14 ns, against 9 ns.
      - serious
-     - Fixed with the calibration GBW of R17. The step time constant with the LO running is 4.34 to 7.12 ns (calibrate), and the MSB trial is within 2.80 mV of its final level at the strobe at slow_hot on the extracted core, over the 2.5 mV row (step, pending after three attempts).
+     - Fixed with the calibration GBW of R17. The step time constant with the LO running is 4.26 to 7.07 ns (calibrate), and the MSB trial is within 3.21 mV of its final level at the strobe at slow_hot on the extracted core, over the 2.5 mV row (step, pending after three attempts).
      - calibrate, tau_ns; step, trial_error at every corner.
    * - DAC step
      - With the LO running the DAC step is 7.7 mV instead of 10 mV, and each trial has a slow tail of about 8 %.
@@ -85,7 +85,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R11
      - The trim was found at one OTA current and used at another: 42.4 mV in sample 4.
      - serious
-     - The folded-cascode OTA runs the same currents in both modes. Only the switched part of its compensation capacitance and the C_F path change with ``cal``. The output shift between the modes at a fixed code is under 0.001 mV in the 10 samples, and the residual after trim is -8.32 to 4.63 mV over the samples.
+     - The folded-cascode OTA runs the same currents in both modes. Only the switched part of its compensation capacitance and the C_F path change with ``cal``. The output shift between the modes at a fixed code is under 0.001 mV in the 10 samples, and the residual after trim is -6.41 to 3.44 mV over the samples.
      - offset_mismatch; mode_shift in 10 samples (modes bench).
    * - R12
      - The residual was read before the output had settled.
@@ -95,8 +95,8 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R13
      - The OTA's loaded DC gain was 43 dB.
      - serious
-     - Folded-cascode first stage with cascoded loads and a local common-mode loop that senses with MOS gates. The loaded DC gain is 65.7 to 75.8 dB over corners. At the crossing ff, 1.08 V, 85 C it is 57.6 dB ("Crossed corners"), which is listed.
-     - dc_gain at every corner (loop); step.
+     - Folded-cascode first stage with cascoded loads and a local common-mode loop that senses with MOS gates. The loaded DC gain is 63.9 to 71.4 dB over corners and 61.4 dB at the crossing ff, 1.08 V, 85 C, where it was 57.6 dB before the cascodes got more room (failure note "Cascode room at fast MOS, low supply and hot").
+     - dc_gain at every corner and dc_gain_fast_hot_low (loop); step.
    * - R14
      - The corner runs did not reach the MSB boundary.
      - serious
@@ -115,7 +115,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R17
      - 500 MHz of calibration GBW leaves the MSB trial 6 to 10 mV short.
      - serious
-     - Calibration GBW of 0.79 GHz at the slow corners, 1.05 GHz at typ and 1.38 GHz at fast_cold (scratch AC deck), pm_cal 51.3 to 57.4 deg with the OTA extracted. The trial error is still 2.80 mV at slow_hot on the extracted core, from the C_F tracking tail rather than the loop (failure note "Trial error against an unsettled level").
+     - Calibration GBW of 0.79 GHz at the slow corners, 1.05 GHz at typ and 1.38 GHz at fast_cold (scratch AC deck), pm_cal 54.0 to 59.8 deg with the OTA extracted. The trial error is still 3.21 mV at slow_hot on the extracted core (2.80 mV before the OTA's cascode current was raised for the receive margin, failure note "Receive margin at slow MOS, best-case passives and hot"), from the C_F tracking tail rather than the loop (failure note "Trial error against an unsettled level").
      - step, trial_error (pending); loop, pm_cal; the boundary rows.
    * - R18
      - No single tracking resistor meets both the trial error and the 500 ns row.
@@ -130,7 +130,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R20
      - The calibrate runs alone fill CI.
      - serious
-     - One sign cross-switch in the DAC (158 to 65 MOS), reset released at 17 ns and the run ending at 660 ns (740 ns since the reconnection tail of the mismatch samples), and ``reltol=5e-3``, checked against a ``reltol=1e-4`` reference within 0.001 mV. Side by side at slow_cold on this machine, a calibrate run costs 10.5 CPU-minutes against 29.8 for the first cut. The typical ``rfamp`` cases run in ``make rfamp``.
+     - One sign cross-switch in the DAC (158 to 65 MOS), reset released at 17 ns and the run ending at 660 ns (740 ns since the reconnection tail of the mismatch samples), and ``reltol=5e-3``, checked against a ``reltol=1e-4`` reference within 0.001 mV. Side by side at slow_cold on this machine, a calibrate run costs 10.5 CPU-minutes against 29.8 for the first cut. The typical ``rfamp`` cases run in ``make rfamp``, at ``reltol=1e-3`` ("Self-mixing cases").
      - the CPU total that CI prints; README.
    * - R21
      - A negative miss passed the offset rows.

@@ -25,27 +25,29 @@ mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted ne
 
 | figure | limit | worst | range | status |
 |---|---|---|---|---|
-| residual offset after trim | -25 to 25 mV | -3.21 mV (fast_cold) | -3.21 to -2.86 mV, 1.73 to 2.54 mV before trim | met |
-| residual offset, 10 mismatch samples | -25 to 25 mV | -8.32 mV (sample 1) | -8.32 to 4.63 mV, -80.6 to 24.9 mV before trim | met |
-| offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 8.29 mV (sample 1) | 2.68 to 3.83 mV over corners, 0.75 to 8.29 mV in the samples | met |
-| residual at the MSB boundary, slow_cold, untrimmed +253.0 and -249.6 mV | -25 to 25 mV (project rows) | +3.71 mV | +3.71 and -0.43 mV, codes -28 and +28 | met |
+| residual offset after trim | -25 to 25 mV | -3.20 mV (fast_cold) | -3.20 to -2.91 mV, 1.71 to 2.53 mV before trim | met |
+| residual offset, 10 mismatch samples | -25 to 25 mV | -6.41 mV (sample 8) | -6.41 to 3.44 mV, -69.8 to 107.2 mV before trim | met |
+| offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 7.37 mV (sample 9) | 2.90 to 4.09 mV over corners, 0.24 to 7.37 mV in the samples | met |
+| residual at the MSB boundary, slow_cold, untrimmed +252.3 and -248.8 mV | -25 to 25 mV (project rows) | +3.72 mV | +3.72 and -0.43 mV, codes -28 and +28 | met |
 | calibration time, reset released just after a delayed clock edge | 500 ns | 445.8 ns (slow_hot) | 443.2 to 445.8 ns | met |
 | catch-up slot, `done` to the fall of `cal` | 20 to 30 ns (project row) | 24.3 ns (typ) | 24.3 to 24.5 ns | met |
 | time at the opposite code polarity | 0 ns (project row) | 0 ns | 0 ns at every corner and sample | met |
-| supply current after calibration | 5.5 mA | 4.01 mA (typ) | typ only; 2.92 to 4.35 mA over corners | met |
-| DC conversion gain, capacitor removed | 18 to 24 dB | 21.45 dB | 21.45 to 21.90 dB | met |
-| HD3 at 600 mVpp, 1 MHz, extracted core | -45 dBc | -83.2 dBc (slow_hot) | -91.4 to -83.2 dBc | met |
-| receive loop margin | 50 deg | 70.1 deg (fast_cold) | 70.1 to 84.1 deg | met |
-| calibration loop margin | 45 deg | 51.3 deg (fast_cold) | 51.3 to 57.4 deg | met |
-| CMFB margin, worse mode | 45 deg | 58.0 deg (fast_cold) | 58.0 to 67.5 deg | met |
+| supply current after calibration | 5.5 mA | 4.05 mA (typ) | typ only; 2.94 to 4.37 mA over corners | met |
+| DC conversion gain, capacitor removed | 18 to 24 dB | 21.43 dB (fast_cold) | 21.43 to 21.88 dB | met |
+| HD3 at 600 mVpp, 1 MHz, extracted core | -45 dBc | -82.0 dBc (slow_hot) | -90.5 to -82.0 dBc | met |
+| receive loop margin | 50 deg | 77.6 deg (fast_cold) | 77.6 to 86.4 deg | met |
+| calibration loop margin | 45 deg | 54.0 deg (fast_cold) | 54.0 to 59.8 deg | met |
+| CMFB margin, worse mode | 45 deg | 57.3 deg (fast_cold) | 57.3 to 66.9 deg | met |
 | V-to-I servo margin | 45 deg | 92.3 deg (fast_cold) | 92.3 to 96.0 deg | met |
-| loaded DC gain of the OTA | 60 dB (project row) | 65.7 dB (slow_hot) | 65.7 to 75.8 dB | met |
-| MSB step, calibration mode, LO running | 270 to 370 mV (project row) | 358.1 mV (fast_cold) | 280.2 to 358.1 mV | met |
-| MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 2.80 mV (slow_hot) | 1.00 to 2.80 mV | missed at slow_hot after three attempts, pending |
-| output shift between modes at a fixed code, 10 samples | 3 mV (project row) | 0.0004 mV | under 0.001 mV | met |
+| loaded DC gain of the OTA | 60 dB (project row) | 63.9 dB (slow_hot) | 63.9 to 71.4 dB | met |
+| loaded DC gain at fast_cold moved to 1.08 V and 85 C | 60 dB (project row) | 61.4 dB | one case | met |
+| MSB step, calibration mode, LO running | 270 to 370 mV (project row) | 279.2 mV (slow_hot) | 279.2 to 357.4 mV | met |
+| MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 3.21 mV (slow_hot) | 1.43 to 3.21 mV | missed at slow_hot after three attempts, pending |
+| MSB trial error at fast_cold moved to 1.08 V and 85 C | 2.5 mV (project row) | 2.27 mV | 2.26 and 2.27 mV | met |
+| output shift between modes at a fixed code, 10 samples | 3 mV (project row) | 0.0005 mV | under 0.001 mV | met |
 | start-up after a 10 us supply ramp | 2 us | 0 us | settled as the ramp ends | met |
-| calibration step time constant, LO running | | 7.12 ns (slow_cold) | 4.34 to 7.12 ns | printed as tau_ns |
-| output noise, 10 kHz to 1 MHz, .noise estimate with the switches biased on and the source at the quad | 0.3 mVrms (stretch) | 0.467 mVrms (slow_hot) | 0.349 to 0.467 mVrms | missed, pending |
+| calibration step time constant, LO running | | 7.07 ns (slow_cold) | 4.26 to 7.07 ns | printed as tau_ns |
+| output noise, 10 kHz to 1 MHz, .noise estimate with the switches biased on and the source at the quad | 0.3 mVrms (stretch) | 0.482 mVrms (slow_hot) | 0.360 to 0.482 mVrms | missed, pending |
 | model gain error, model yield | 0.5 dB, 99 % | | | not built, pending |
 | logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 | | | not built, pending |
 
@@ -62,7 +64,7 @@ mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, ea
 | cell | area | wiring | row | extracted, four corners |
 |---|---|---|---|---|
 | mixer_quad | 333 um2 | 43 fF | on-resistance of one switch at the TIA's virtual ground, at most 90 ohm | 23.5 to 51.0 ohm |
-| ota | 15,114 um2 | 598 fF | loaded DC gain with R_F, the level shift and the latch as its load, at least 60 dB | 67.6 to 72.9 dB |
+| ota | 16,632 um2 | 618 fF | loaded DC gain with R_F, the level shift and the latch as its load, at least 60 dB | 66.3 to 71.4 dB |
 | cmfb | 2,214 um2 | 88 fF | bandwidth from the virtual grounds' common mode to the output-stage current, at least 40 MHz | 43.3 to 55.1 MHz |
 
 The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 between dummies. The OTA's input pair is ABBA three times between dummies, and its loads and second stage are interdigitated, one tap ring to a row. Each CMFB pair is common-centroid, with the two tails about the reference. The pictures are `doc/layout_mixer_quad.png`, `doc/layout_ota.png` and `doc/layout_cmfb.png`, rendered by `make layout-png`.
@@ -71,7 +73,7 @@ The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 
 
 ### CI time
 
-The CI run of this revision took 41 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 298.0 CPU-minutes in all (the same code took 37 minutes and 269.4 CPU-minutes in the run before, whose code differed by one comment); `.ci/run` prints both at its end. The 16 calibrate runs are most of it, each now 80 ns longer for the mismatch samples' reconnection tail (failure note "Reconnection tail in the mismatch samples"), and the step bench doubled its cost at a tighter tolerance. On a 2-core machine the same work would take about 150 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
+The CI run of this revision (commit 96b0250; the commits after it change documents, the pending list's wording and the calibration plot only) took 43 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 292.1 CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it, each 80 ns longer for the mismatch samples' reconnection tail (failure note "Reconnection tail in the mismatch samples"), and the step bench runs at a tighter tolerance, now at five corner cases with the crossing row at fast_cold moved to 1.08 V and 85 C. On a 2-core machine the same work would take about 146 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
