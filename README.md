@@ -55,7 +55,7 @@ mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted ne
 
 The plot is the calibration transient at typ with the extracted core, written by `make calibrate` on this revision and copied into `doc/`. The untrimmed offset is near zero, so the search tries every bit and ends at code 0; the half unit then moves the output by half a step.
 
-Outside CI, `make crossed` runs the short benches at four crossings of process, supply, temperature and passives ("Crossed corners" in `doc/`), and `make rfamp` runs the self-mixing cases at typ ("Self-mixing cases"). Both record misses as well as passes.
+Outside CI, `make crossed` runs the short benches at four crossings of process, supply, temperature and passives, and the loop and step benches also at each crossing moved to 1.08 V and 85 C ("Crossed corners" in `doc/`). `make rfamp` runs the self-mixing cases at typ at a tighter solver tolerance ("Self-mixing cases"). Both record misses as well as passes; the misses at the crossings are in the pending list.
 
 ### Drawn cells
 
@@ -73,7 +73,7 @@ The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 
 
 ### CI time
 
-The CI run of this revision (commit 96b0250; the commits after it change documents, the pending list's wording and the calibration plot only) took 43 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 292.1 CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it, each 80 ns longer for the mismatch samples' reconnection tail (failure note "Reconnection tail in the mismatch samples"), and the step bench runs at a tighter tolerance, now at five corner cases with the crossing row at fast_cold moved to 1.08 V and 85 C. On a 2-core machine the same work would take about 146 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
+The CI run of this revision (commit 96b0250; the commits after it change only documents, the pending list and the calibration plot) took 43 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 292.1 CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it, each 80 ns longer for the mismatch samples' reconnection tail (failure note "Reconnection tail in the mismatch samples"), and the step bench runs at a tighter tolerance, now at five corner cases with the crossing row at fast_cold moved to 1.08 V and 85 C. On a 2-core machine the same work would take about 146 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
