@@ -11,9 +11,9 @@ xnbp vpc vsf vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ 30 uA out of the pmos casco
 
 * cascode bias stacks
 xncb vcs vcs vcx vss sg13_lv_nmos w=16u l=0.5u ng=4 $ cascode density, 1.7 uA/um at gm/id 18
-xncs vcx vcs vss vss sg13_lv_nmos w=1.15u l=0.7u $ in triode, fold nodes at 0.26 V at typ, 0.19 V at slow_cold, 0.32 V at ff 1.08 V 85 C
+xncs vcx vcs vss vss sg13_lv_nmos w=1.15u l=0.7u $ in triode, fold nodes at 0.24 V at typ, 0.17 V at slow_cold, 0.30 V at ff 1.08 V 85 C
 xpcb vpc vpc vpx vdd sg13_lv_pmos w=15u l=0.3u ng=3 $ cascode density, 2 uA/um at gm/id 13
-xpcs vpx vpc vdd vdd sg13_lv_pmos w=2.6u l=0.6u $ in triode, 0.29 V under the load sources at typ
+xpcs vpx vpc vdd vdd sg13_lv_pmos w=2.6u l=0.6u $ in triode, 0.26 V under the load sources at typ
 
 * input pair
 xm1 fn inn tail vdd sg13_lv_pmos w=90u l=0.3u ng=18 $ 156 uA at gm/id 14, 1.7 uA/um
