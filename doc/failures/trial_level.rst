@@ -52,3 +52,5 @@ All figures are from the schematic, one ``signoff sim`` run of each bench at eac
 The pair was taken out again. Its gates charge through 800 kohm with the 4 us coupling, and the startup bench then read 2.67 to 10.46 us at the four corners and 5.0 to 8.7 us at three crossings, against 2 us, where the channel without the pair reads 0 us. At the crossing ff, 1.32 V, -40 C with wcs passives the output after the step kept moving, by 0.10 and then 0.62 mV over the last 60 ns, so the step bench gave no figure there. Both come from the slow gate coupling that the pair needs to hold its share through the search. The row stays on the pending list after three attempts, with the tracking path of the second attempt.
 
 On the extracted core the late readings carried solver noise of 0.05 to 0.3 mV at the default tolerance, as large as the tail itself, and the three-point extrapolation saw the output as not settling. The step bench now runs at ``reltol=1e-4``, which doubles its cost (6.5 to 12.7 CPU-minutes at fast_cold) and leaves smooth tails, and ``meas.step`` fits the readings over the last three quarters of the window, both signs together, with one time constant for the shared tracking path. It reads their mean where neither record moves by more than 0.2 mV, or where no trend explains half their scatter. With the extracted core the trial error is 2.80 mV at slow_hot and 1.00 mV at fast_cold in both signs (step bench, one run at each corner).
+
+Raising the OTA's cascode current from 51 to 75 uA at typ, for the receive margin (failure note "Receive margin at slow MOS, best-case passives and hot"), took the trial error at slow_hot from 2.88 to 3.21 mV (step bench, extracted core, one run on each revision). The calibration loop gain between 1 and 40 MHz is the same on both revisions within 0.4 dB (loop bench at slow_hot, extracted core): 53 dB at 1 MHz, 42 dB at 4 MHz and 12 dB at 40 MHz. So the rise does not come from the small-signal loop. Its cause has not been found. The trial error also misses at three crossings now ("Crossed corners").
