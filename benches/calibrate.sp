@@ -21,6 +21,11 @@ calibrate: tune_null with the sar in d_cosim, lo running, rf terminated
 .param reltol=5e-3
 .csparam reltol={reltol}
 
+* the logic's xspice instances drop ngspice's truncation tolerance from 7 to 1, which held the step
+* near 5.5 ps, and only the xtrtol variable restores it. A reference run sets xtrtol=1
+.param xtrtol=7
+.csparam xtrtol={xtrtol}
+
 vdd vdd 0 {vdd}
 
 .include include/lo_run.sp
@@ -47,6 +52,7 @@ xdut rfp rfn lop lon clk rst_n outp outn done vdd 0 tune_null
 .control
 set num_threads=1
 option reltol=$&reltol
+set xtrtol=$&xtrtol
 save v(outp) v(outn) v(rst_n) v(done) v(vdd) i(vdd) v(xdut.cal) v(xdut.sign) v(xdut.m5) v(xdut.m4) v(xdut.m3) v(xdut.m2) v(xdut.m1) v(xdut.m0)
 tran 20p $&tstop 0 20p
 let cal = v(xdut.cal)

@@ -4,6 +4,16 @@ gain: dc conversion gain of the channel in calibration mode, rf tone at the lo f
 .param gamp=0.01
 .param phase=0
 
+* run length, start of the saved record and the largest step
+* besides the 5 ns loop the output has a small tail (86 ns, 0.09 dB), so an 80 ns run reads 21.807 dB at
+* typ, 0.035 dB under the 21.843 dB fitted to a 300 ns run (200 ns read 21.834 dB)
+.param tstop=80n
+.param tsave=50n
+.param tmax=12p
+.csparam tstop={tstop}
+.csparam tsave={tsave}
+.csparam tmax={tmax}
+
 vdd vdd 0 {vdd}
 
 .include include/lo_run.sp
@@ -29,11 +39,10 @@ xdut rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp vdd 0 
 set num_threads=1
 save v(outp) v(outn)
 
-* the output has a 56 ns tail besides the 5 ns loop, so each run lasts 200 ns and keeps its last 30 ns
 foreach angle 0 90 180 270
   alterparam phase=$angle
   reset
-  tran 12p 200n 170n 12p
+  tran $&tmax $&tstop $&tsave $&tmax
   write gain_{$angle}.raw v(outp) v(outn)
 end
 .endc

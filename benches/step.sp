@@ -54,14 +54,17 @@ xdut rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp vdd 0 
 
 .include include/load.sp
 
-* at the default tolerance the late readings carry up to 0.3 mV of solver noise, as large as the tail
-.option reltol=1e-4
+* at the default tolerance the late readings carry up to 0.3 mV of solver noise, as large as the tail.
+* 2e-4 keeps the trial error within 0.02 mV of a 1e-4 run, where 3e-4 moved it by up to 0.16 mV
+.param reltol=2e-4
+.csparam reltol={reltol}
 .control
 set num_threads=1
 save v(outp) v(outn) v(vdd) v(sign) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0)
 foreach polarity 0 1
   alterparam negative=$polarity
   reset
+  option reltol=$&reltol
   tran 20p $&tstop 0 20p
   write step_{$polarity}.raw v(outp) v(outn) v(vdd) v(sign) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0)
 end

@@ -20,3 +20,29 @@ The summing-node DAC took the whole-circuit netlist from 321 to 230 MOS, but a c
      - 37 s
 
 The bridges and the d_cosim instance hold the analog step near 5.5 ps even between clock edges, where the channel alone takes 14 to 20 ps. The kit buffers cost time on every step but do not set it. The next saving is in how the logic joins the analog deck, not in the transistor count.
+
+The cause is in ngspice itself. Any XSPICE instance (a bridge, a gate or d_cosim) lowers the truncation tolerance of the whole circuit from 7 to 1, ``.option trtol`` does not change it, and only the ``xtrtol`` variable sets it back. The calibrate deck now sets ``xtrtol=7`` in its control section before the transient, and a parameter of the same name lets a reference run keep the tolerance at 1. Two runs at slow_cold with ``rfamp=0``, made side by side on the 2.0 GHz Xeon with one thread each, compare the deck with a reference at ``reltol=1e-4`` and ``xtrtol=1`` (calibrate bench, ``signoff sim`` at slow_cold, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - time points
+     - CPU
+     - residual
+     - code
+     - ``cal_ns``
+   * - deck, ``reltol=5e-3``, ``xtrtol=7``
+     - 37,344
+     - 376 s
+     - -2.848 mV
+     - 0
+     - 445.59
+   * - reference, ``reltol=1e-4``, ``xtrtol=1``
+     - 222,734
+     - 2,684 s
+     - -2.923 mV
+     - 0
+     - 445.58
+
+The CPU figures are those of the whole ``signoff sim`` command, which includes a few seconds of extraction. The deck as it was before, at ``reltol=5e-3`` with the tolerance left at 1, took 636 s in a later run on the same machine, with the residual at -2.911 mV, code 0 and ``cal_ns`` 445.59, so the variable saves about 40 % of a calibrate run.

@@ -54,3 +54,41 @@ The pair was taken out again. Its gates charge through 800 kohm with the 4 us co
 On the extracted core the late readings carried solver noise of 0.05 to 0.3 mV at the default tolerance, as large as the tail itself, and the three-point extrapolation saw the output as not settling. The step bench now runs at ``reltol=1e-4``, which doubles its cost (6.5 to 12.7 CPU-minutes at fast_cold) and leaves smooth tails, and ``meas.step`` fits the readings over the last three quarters of the window, both signs together, with one time constant for the shared tracking path. It reads their mean where neither record moves by more than 0.2 mV, or where no trend explains half their scatter. With the extracted core the trial error is 2.80 mV at slow_hot and 1.00 mV at fast_cold in both signs (step bench, one run at each corner).
 
 Raising the OTA's cascode current from 51 to 75 uA at typ, for the receive margin (failure note "Receive margin at slow MOS, best-case passives and hot"), took the trial error at slow_hot from 2.88 to 3.21 mV (step bench, extracted core, one run on each revision). The calibration loop gain between 1 and 40 MHz is the same on both revisions within 0.4 dB (loop bench at slow_hot, extracted core): 53 dB at 1 MHz, 42 dB at 4 MHz and 12 dB at 40 MHz. So the rise does not come from the small-signal loop. Its cause has not been found. The trial error also misses at three crossings now ("Crossed corners").
+
+To bring the CI time down the step bench was run at looser tolerances (step bench, extracted core, one ``signoff sim`` run for each entry on the 2.0 GHz Xeon). Each entry gives the trial error for code +32 and -32 and the CPU time of the whole command:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner case
+     - ``reltol=1e-4``
+     - 2e-4
+     - 3e-4
+     - 5e-4
+     - 1e-3
+   * - typ
+     - 2.175 and 2.161 mV, 756 s
+     - 2.177 and 2.163 mV, 611 s
+     - 2.289 and 2.296 mV, 475 s
+     - not run
+     - not run
+   * - slow_hot
+     - 3.208 and 3.193 mV, about 716 s
+     - 3.199 and 3.186 mV, 582 s
+     - 3.199 and 3.181 mV, 512 s
+     - 3.200 and 3.187 mV, 409 s
+     - 4.509 and 3.838 mV, 264 s
+   * - fast_cold
+     - 1.438 and 1.427 mV, 695 s
+     - 1.418 and 1.415 mV, 664 s
+     - 1.595 and 1.479 mV, 505 s
+     - not run
+     - not run
+   * - fast_cold at 1.08 V and 85 C
+     - 2.275 and 2.262 mV, 652 s
+     - 2.260 and 2.260 mV, 583 s
+     - 2.269 and 2.255 mV, 510 s
+     - 2.281 and 2.122 mV, 442 s
+     - not run
+
+The solver's error in the trial error does not shrink steadily with the tolerance, so the looser settings were tried at several corner cases. 3e-4 moved the trial error by up to 0.16 mV and the MSB step by up to 0.16 mV at fast_cold, so the bench now runs at 2e-4, where both stayed within 0.02 mV of the 1e-4 runs at the four corner cases tried. That saves only 4 to 19 % of a run. The slow_hot run at 1e-4 took 816 s in all, of which about 100 s went to a duplicate of the same case that was stopped early. The CPU times vary by several percent with the load from other runs on the machine.
