@@ -1,4 +1,4 @@
-loop: tia, cmfb and servo loops by tian's method, switches on, rf_cap and source in place
+loop: tia, cmfb and servo loops by tian's method, the ota's local common-mode loop by a step, switches on, rf_cap and source in place
 .include include/channel.sp
 
 .param calv=0
@@ -29,6 +29,15 @@ vpsr srvi srvo dc 0 ac 0
 ipsr 0 srvo dc 0 ac 0
 
 .include include/load.sp
+
+* the ota's local common-mode loop sets the fold sinks from the second-stage gates. With it broken the
+* rest of the ota is unstable, so a common-mode current step into the first-stage outputs, the loop's
+* dominant node, stands for a margin. It is read at the sink gate vnd, which follows T / (1 + T)
+.param icm=0
+.param cmmax=20p
+.csparam cmmax={cmmax}
+iotap 0 xdut.xtia.xota.xp pwl(0 0 5n 0 5.05n {icm})
+iotan 0 xdut.xtia.xota.xn pwl(0 0 5n 0 5.05n {icm})
 
 .control
 set num_threads=1
@@ -89,5 +98,17 @@ let fwd = v(srvi)
 let ret = v(srvo)
 let ip = i(vpsr)
 write ref_i.raw fwd ret ip
+
+* common-mode step, both modes
+foreach mode 0 1
+  alterparam calv=$mode
+  alterparam icm=1u
+  reset
+  option reltol=1e-4
+  save xdut.xtia.xota.vnd
+  tran $&cmmax 60n 0 $&cmmax
+  let vnd = v(xdut.xtia.xota.vnd)
+  write ota_cm_{$mode}.raw vnd
+end
 .endc
 .end

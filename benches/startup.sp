@@ -25,7 +25,9 @@ xdut rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp vdd 0 
 
 .include include/load.sp
 
-.option method=gear reltol=1e-4
+* trapezoidal, because gear stopped with "timestep too small" 6.16 us into the ramp at ss, 1.08 V,
+* -40 C with bcs passives
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(xdut.xopen.xbias.nb) v(xdut.xopen.vicm)

@@ -60,7 +60,7 @@ The locked corners pair slow MOS with low supply and worst-case passives, and fa
      - at most 2
      - 0
      - 0
-     - **no figure**: the solver stopped at 6.16 us
+     - 0 (see below)
      - 0
    * - mode_shift_mv
      - at most 3
@@ -139,4 +139,4 @@ On the revision before, two figures missed at ff_lv_hot: the OTA's loaded gain (
 
 The fix for the receive margin raised the trial error, which already misses at slow_hot from the C_F tracking tail (failure note "Trial error against an unsettled level"): at slow_hot it went from 2.88 to 3.21 mV (step bench, one run on each revision). Why more cascode current lengthens the error at the strobe has not been analysed. The trial error now misses at ss_hv_cold (3.00 mV) and ff_wcs (3.21 mV), where it read 2.47 and 2.39 mV before, and at ff with wcs passives, 1.08 V and 85 C (4.02 mV). These misses are listed in the pending list and are not mended.
 
-At ss_bcs the startup bench gave no figure: ngspice stopped with "timestep too small" at node rfp, 6.16 us into the 10 us supply ramp, with vdd at 0.665 V and the outputs 6 to 9 mV apart. On the revision before, the same case read 0 us. A scratch copy of the deck with trapezoidal integration in place of gear ran through and read 0 us, and a larger gmin changed nothing, so the circuit starts and the stop is the solver's. The bench as written gives no figure there, so the case is listed. The calibrate and gain benches were not run at the crossings.
+In that ``make crossed`` run the startup bench gave no figure at ss_bcs: ngspice stopped with "timestep too small" at node rfp, 6.16 us into the 10 us supply ramp, with gear integration (failure note "Start-up solver stop at slow MOS with best-case passives"). The deck now integrates with the trapezoidal method. The ss_bcs figure in the table, 0 us, comes from one ``signoff sim signoff/crossed/crossed.toml startup --corner ss_bcs`` run of the changed deck (extracted core), and a second run of it read 0 us at the other three crossings and at the four corners. The other benches have not been rerun since. The calibrate and gain benches were not run at the crossings.

@@ -3,9 +3,10 @@ import sys
 import numpy as np
 
 from meas import cli, raw
-from meas.signals import MeasureError, worst_min
+from meas.signals import MeasureError, integral, worst_max, worst_min
 
 SIGN_LIMIT_DEG = 135.0
+SETTLED_SPREAD = 0.02
 
 
 def _loop_phase(frequency, loop_gain):
@@ -70,9 +71,35 @@ def tian_loop_gain(v_forward, v_return, i_probe, i_injected=1.0):
     return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
 
 
+def step_overshoot(time, value, step_time, final_window):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("step record has mismatched or unordered time points")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("step record holds non-finite points")
+    if not (time[0] < step_time < time[-1] - final_window) or final_window <= 0:
+        raise MeasureError(f"step at {step_time:.4g} s with a {final_window:.4g} s final window "
+                           f"does not fit the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+    initial = float(np.interp(step_time, time, value))
+    final = integral(time, value, time[-1] - final_window, time[-1]) / final_window
+    size = final - initial
+    if abs(size) <= 1e-9 * max(abs(initial), abs(final)):
+        raise MeasureError("the step leaves the output where it was")
+
+    # a record still moving at its end has no final value to judge the overshoot against
+    tail = (value[time >= time[-1] - final_window] - initial) / size
+    if np.ptp(tail) > SETTLED_SPREAD:
+        raise MeasureError(f"not settled: the last {final_window * 1e9:.3g} ns move by "
+                           f"{100 * np.ptp(tail):.3g} % of the step")
+    response = (value[time >= step_time] - initial) / size
+    return max(0.0, 100.0 * (float(np.max(response)) - 1.0))
+
+
 def main(argv=None):
     parser = cli.parser("meas.loop", "phase margin by Tian's method from two AC runs per loop")
-    parser.add_argument("loops", nargs="+", help="loop names; reads NAME_v.raw and NAME_i.raw, prints pm_NAME_deg; STEM:NAME reads STEM_v.raw and STEM_i.raw")
+    parser.add_argument("loops", nargs="*", help="loop names; reads NAME_v.raw and NAME_i.raw, prints pm_NAME_deg; STEM:NAME reads STEM_v.raw and STEM_i.raw")
     parser.add_argument("--forward", default="fwd", help="node on the forward side of the probe")
     parser.add_argument("--return", dest="back", default="ret", help="node on the return side of the probe")
     parser.add_argument("--probe", default="vprobe", help="name of the series probe source")
@@ -80,9 +107,18 @@ def main(argv=None):
                         help="also print pm_NAME_deg, the smaller margin of loops A and B")
     parser.add_argument("--dc", metavar="NAME",
                         help="also print dc_gain_db, |T| of loop NAME at its lowest frequency")
+    parser.add_argument("--step", action="append", default=[], metavar="STEM:NAME",
+                        help="also print NAME_overshoot_pct from the transient STEM.raw")
+    parser.add_argument("--step-vector", default="cm", help="stepped vector of the --step runs")
+    parser.add_argument("--step-ns", type=float, default=5.0, help="instant of the step")
+    parser.add_argument("--final-ns", type=float, default=10.0, help="window at the end that sets the final value")
+    parser.add_argument("--step-worst", metavar="NAME",
+                        help="also print NAME_overshoot_pct, the largest of the --step runs")
     args = parser.parse_args(argv)
 
     def measure():
+        if not args.loops and not args.step:
+            raise MeasureError("no loop and no step run named")
         directory = cli.folder(args)
         figures = []
         margins = {}
@@ -118,6 +154,19 @@ def main(argv=None):
             if args.dc not in low_gains:
                 raise MeasureError(f"--dc: no loop named {args.dc}")
             figures.append(("dc_gain_db", low_gains[args.dc]))
+        overshoots = []
+        for step in args.step:
+            stem, _, name = step.rpartition(":")
+            stem = stem or name
+            run = raw.load(directory / f"{stem}.raw", "tran")
+            overshoot = step_overshoot(run.scale, run.vector(args.step_vector),
+                                       args.step_ns * 1e-9, args.final_ns * 1e-9)
+            overshoots.append(overshoot)
+            figures.append((f"{name}_overshoot_pct", overshoot))
+        if args.step_worst is not None:
+            if not overshoots:
+                raise MeasureError("--step-worst without --step")
+            figures.append((f"{args.step_worst}_overshoot_pct", worst_max(overshoots)))
         return figures, []
 
     return cli.run("meas.loop", measure)

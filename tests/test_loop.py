@@ -5,9 +5,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import figures, run_module, run_ngspice
+from conftest import CASES, figures, run_module, run_ngspice
 from meas import raw
-from meas.loop import dc_gain_db, phase_margin, tian_loop_gain, unity_crossings
+from meas.loop import dc_gain_db, phase_margin, step_overshoot, tian_loop_gain, unity_crossings
 from meas.signals import MeasureError
 
 # values of tests/cases/tian_loop.cir
@@ -174,3 +174,59 @@ def test_dc_gain_from_garbled_run_fails(tmp_path):
     result = run_module("meas.loop", "tian", "--dc", "tian", "--dir", tmp_path)
     assert result.returncode != 0
     assert "dc_gain_db" not in result.stdout
+
+
+def _analytic_overshoot(zeta):
+    if zeta >= 1:
+        return 0.0
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+
+
+def _step_case(tmp_path, zeta, stop="80n"):
+    deck = (CASES / "cm_step.cir").read_text()
+    deck = deck.replace(".param zeta=0.4", f".param zeta={zeta}").replace("5p 80n", f"5p {stop}")
+    (tmp_path / "case.cir").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "case.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return raw.load(tmp_path / "cm_step.raw", "tran")
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.4, 0.7, 1.2])
+def test_overshoot_of_second_order_loop(tmp_path, zeta):
+    run = _step_case(tmp_path, zeta)
+    overshoot = step_overshoot(run.scale, run.vector("v(cm)"), 5e-9, 10e-9)
+    assert overshoot == pytest.approx(_analytic_overshoot(zeta), abs=0.05)
+
+
+def test_overshoot_command_prints_worst(tmp_path):
+    for name, zeta in (("low", 0.3), ("high", 0.7)):
+        (tmp_path / name).mkdir()
+        _step_case(tmp_path / name, zeta)
+    (tmp_path / "low" / "cm_step.raw").rename(tmp_path / "step_low.raw")
+    (tmp_path / "high" / "cm_step.raw").rename(tmp_path / "step_high.raw")
+    result = run_module("meas.loop", "--step", "step_high:high", "--step", "step_low:low", "--step-worst", "cm",
+                        "--step-vector", "v(cm)", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["low_overshoot_pct"] == pytest.approx(_analytic_overshoot(0.3), abs=0.05)
+    assert values["high_overshoot_pct"] == pytest.approx(_analytic_overshoot(0.7), abs=0.05)
+    assert values["cm_overshoot_pct"] == values["low_overshoot_pct"]
+
+
+def test_unsettled_step_fails(tmp_path):
+    run = _step_case(tmp_path, 0.1, stop="40n")
+    with pytest.raises(MeasureError, match="not settled"):
+        step_overshoot(run.scale, run.vector("v(cm)"), 5e-9, 10e-9)
+
+
+def test_step_without_response_fails():
+    time = np.linspace(0, 50e-9, 501)
+    with pytest.raises(MeasureError, match="where it was"):
+        step_overshoot(time, np.full_like(time, 0.6), 5e-9, 10e-9)
+
+
+def test_missing_step_run_fails(tmp_path):
+    result = run_module("meas.loop", "--step", "ota_cm_0:rx", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "rx_overshoot_pct" not in result.stdout
