@@ -9,6 +9,10 @@ SIGN_LIMIT_DEG = 135.0
 SETTLED_SPREAD = 0.02
 
 
+class Unsettled(MeasureError):
+    pass
+
+
 def _loop_phase(frequency, loop_gain):
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -91,7 +95,7 @@ def step_overshoot(time, value, step_time, final_window):
     # a record still moving at its end has no final value to judge the overshoot against
     tail = (value[time >= time[-1] - final_window] - initial) / size
     if np.ptp(tail) > SETTLED_SPREAD:
-        raise MeasureError(f"not settled: the last {final_window * 1e9:.3g} ns move by "
+        raise Unsettled(f"not settled: the last {final_window * 1e9:.3g} ns move by "
                            f"{100 * np.ptp(tail):.3g} % of the step")
     response = (value[time >= step_time] - initial) / size
     return max(0.0, 100.0 * (float(np.max(response)) - 1.0))
@@ -154,20 +158,31 @@ def main(argv=None):
             if args.dc not in low_gains:
                 raise MeasureError(f"--dc: no loop named {args.dc}")
             figures.append(("dc_gain_db", low_gains[args.dc]))
+        # An unsettled step prints no overshoot, so that its row fails for want of a value while the
+        # margins of the same run still reach theirs.
         overshoots = []
+        remarks = []
         for step in args.step:
             stem, _, name = step.rpartition(":")
             stem = stem or name
             run = raw.load(directory / f"{stem}.raw", "tran")
-            overshoot = step_overshoot(run.scale, run.vector(args.step_vector),
-                                       args.step_ns * 1e-9, args.final_ns * 1e-9)
+            try:
+                overshoot = step_overshoot(run.scale, run.vector(args.step_vector),
+                                           args.step_ns * 1e-9, args.final_ns * 1e-9)
+            except Unsettled as error:
+                remarks.append(f"{name}: {error}, no overshoot printed")
+                overshoots.append(None)
+                continue
             overshoots.append(overshoot)
             figures.append((f"{name}_overshoot_pct", overshoot))
         if args.step_worst is not None:
             if not overshoots:
                 raise MeasureError("--step-worst without --step")
-            figures.append((f"{args.step_worst}_overshoot_pct", worst_max(overshoots)))
-        return figures, []
+            if None in overshoots:
+                remarks.append(f"{args.step_worst}: a step run did not settle, no worst overshoot printed")
+            else:
+                figures.append((f"{args.step_worst}_overshoot_pct", worst_max(overshoots)))
+        return figures, remarks
 
     return cli.run("meas.loop", measure)
 

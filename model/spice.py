@@ -157,26 +157,31 @@ def run(decks, jobs=JOBS):
         while pending or running:
             while pending and len(running) < jobs:
                 deck = pending.pop(0)
+                # ngspice's notes on stderr land in the middle of a figure's line when both streams
+                # share one file, so figures are read from stdout alone
                 log = deck.with_suffix(".log")
-                handle = log.open("w")
-                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                           stderr=subprocess.STDOUT)
-                running[process.pid] = (process, deck, log, handle)
+                errors = deck.with_suffix(".err")
+                handles = (log.open("w"), errors.open("w"))
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handles[0],
+                                           stderr=handles[1])
+                running[process.pid] = (process, deck, (log, errors), handles)
             pid, status, usage = os.wait4(-1, 0)
             if pid not in running:
                 continue
-            process, deck, log, handle = running.pop(pid)
-            handle.close()
+            process, deck, (log, errors), handles = running.pop(pid)
+            for handle in handles:
+                handle.close()
             process.returncode = os.waitstatus_to_exitcode(status)
             text = log.read_text(errors="replace")
-            check_log(deck.name, text, process.returncode)
+            check_log(deck.name, text + "\n" + errors.read_text(errors="replace"), process.returncode)
             results[deck.stem] = (figures(text), usage.ru_utime + usage.ru_stime)
     finally:
         # a failed deck stops the others that this call started
-        for process, _, _, handle in running.values():
+        for process, _, _, handles in running.values():
             process.kill()
             process.wait()
-            handle.close()
+            for handle in handles:
+                handle.close()
     return results
 
 

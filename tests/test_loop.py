@@ -230,3 +230,18 @@ def test_missing_step_run_fails(tmp_path):
     result = run_module("meas.loop", "--step", "ota_cm_0:rx", "--dir", tmp_path)
     assert result.returncode != 0
     assert "rx_overshoot_pct" not in result.stdout
+
+
+def test_unsettled_step_prints_no_overshoot(tmp_path):
+    for name, zeta, stop in (("calm", 0.7, "80n"), ("ringing", 0.1, "40n")):
+        (tmp_path / name).mkdir()
+        _step_case(tmp_path / name, zeta, stop)
+        (tmp_path / name / "cm_step.raw").rename(tmp_path / f"step_{name}.raw")
+    result = run_module("meas.loop", "--step", "step_calm:calm", "--step", "step_ringing:ringing",
+                        "--step-worst", "cm", "--step-vector", "v(cm)", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["calm_overshoot_pct"] == pytest.approx(_analytic_overshoot(0.7), abs=0.05)
+    assert "ringing_overshoot_pct" not in values
+    assert "cm_overshoot_pct" not in values
+    assert "not settled" in result.stderr
