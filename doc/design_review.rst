@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who worked concrete cases by hand. A second set of cases came later from reading the plan against the specification, and a second review, R11 to R21, followed the first channel on transistors. This table keeps each finding with its failing case, its severity, what was done, and the run that covers it. Figures are from the schematic and, unless a row names another run, from the CI run of this revision. A run named "calibrate" is the calibrate bench through ``signoff``; "loop" is the loop bench.
+The plan was reviewed before design by readers who worked concrete cases by hand. A second set of cases came later from reading the plan against the specification, a second review, R11 to R21, followed the first channel on transistors, and a third, R22 to R28, followed the drawn core. This table keeps each finding with its failing case, its severity, what was done, and the run that covers it. Figures are from the schematic and, unless a row names another run, from the CI run on f79981b. A run named "calibrate" is the calibrate bench through ``signoff``; "loop" is the loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R1
      - With the LO running, each virtual ground sees about 130 ohm, so the noise gain is about 21 and a 150 MHz OTA gives a 21 ns step time constant. A +250 mV offset keeps the MSB wrongly.
      - serious
-     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.9 to 6.2 ns over corners), C_F2 is 1 pF, and in calibration the OTA drops the switched part of its compensation, for a calibration GBW of 0.79 to 1.38 GHz over the corners (scratch AC deck). The step time constant with the LO running is 4.26 to 7.07 ns over corners (calibrate).
-     - calibrate at every corner and in 10 samples, the boundary rows cal_msb_pos and cal_msb_neg, trial_error at every corner, and ``make rfamp`` outside CI. model_yield is not built yet.
+     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.9 to 6.2 ns over corners), C_F2 is 1 pF, and in calibration the OTA drops the switched part of its compensation, for a calibration GBW of 0.79 to 1.38 GHz over the corners (scratch AC deck). The step time constant with the LO running is 4.21 to 7.03 ns over corners (calibrate).
+     - calibrate at every corner and in 10 samples, the boundary rows cal_msb_pos and cal_msb_neg, trial_error at every corner, and ``make rfamp`` outside CI; model_yield at every corner.
    * - R2
      - A C_F switch at the output plate cannot close at slow_cold.
      - serious
@@ -25,12 +25,12 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R3
      - pm_cal near 37 to 44 deg with C_F2 of 1 pF at 150 MHz of GBW.
      - serious
-     - The calibration GBW is raised instead. With cascode compensation at the fold nodes, pm_cal is 51.3 to 57.4 deg over corners with the OTA extracted.
+     - The calibration GBW is raised instead. With cascode compensation at the fold nodes, pm_cal is 54.0 to 59.8 deg over corners with the OTA extracted.
      - loop, pm_cal at every corner.
    * - R4
      - CI over 120 minutes on two cores.
      - serious
-     - Still open for two cores. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20). The whole CI run took 43 minutes on 8 cores, 292.1 CPU-minutes, about 146 minutes on two cores. The drawn cells' parallel fingers are merged before simulation, which keeps the extracted OTA at its schematic's 39 MOS.
+     - At the limit for two cores, see R27. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20), and to 6.3 with ``xtrtol=7``. The drawn cells' parallel fingers are merged before simulation, which keeps the extracted OTA at its schematic's 39 MOS.
      - the CPU total that every CI run prints.
    * - R5
      - Corner runs never exercise the search.
@@ -40,23 +40,23 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R6
      - Constant-gm currents move the DAC step and the output common mode.
      - minor
-     - A V-to-I servo forces 0.2925 vdd across four R_F units, and the DAC and level-shift currents are mirrored from it. Its DC loop gain is only about 10 (19.7 dB at slow_cold), which leaves ``vs`` 4.2 to 4.7 % low at every corner. The MSB step first ran from 276 mV at slow_cold to 386 mV at fast_cold, because the DAC's mirrors copied at unequal drain voltages. With cascodes on the fold and on the DAC's NMOS reference it runs from 280.2 to 358.1 mV (failure note "MSB step over the corners").
+     - A V-to-I servo forces 0.2925 vdd across four R_F units, and the DAC and level-shift currents are mirrored from it. Its DC loop gain is only about 10 (19.7 dB at slow_cold), which leaves ``vs`` 4.2 to 4.7 % low at every corner. The MSB step first ran from 276 mV at slow_cold to 386 mV at fast_cold, because the DAC's mirrors copied at unequal drain voltages. With cascodes on the fold and on the DAC's NMOS reference it runs from 279.2 to 357.4 mV (failure note "MSB step over the corners").
      - loop, pm_ref; step, msb_step.
    * - R7
      - Supply budget low.
      - minor
-     - 4.38 mA at typ after calibration, LO buffers included.
+     - 4.05 mA at typ after calibration, LO buffers included, and 28.5 uW for the logic from the flow.
      - calibrate, idd.
    * - R8
      - Latch pair sized with the per-device coefficient.
      - minor
      - 16/0.5 um per device (8 um2); offset sigma 2.2 mV at typ and 2.6 mV at slow_cold in 30 scratch samples.
-     - calibrate in 10 samples. The model's comparator set is not built yet.
+     - calibrate in 10 samples; model_yield at every corner, whose latch run draws 30 latches.
    * - R9
      - Gain budget treated rf_cap as a resistor.
      - minor
-     - The gain bench measures the gain with rf_cap and the real source: 19.5 dB at slow_hot to 20.2 dB at typ.
-     - gain at every corner. model_gain is not built yet.
+     - The gain bench measures the gain with rf_cap and the real source: 21.44 dB at fast_cold to 21.86 dB at slow_cold.
+     - gain and model_gain at every corner.
    * - R10
      - Residual budget left 0.7 mV at slow_hot.
      - minor
@@ -65,7 +65,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - case 1
      - The open C_F plate holds the untrimmed offset through the search, and at reconnection the output steps back and decays with R_F C_F, so 25 mV is reached only 740 to 810 ns after release.
      - serious
-     - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 100 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: 2.68 to 3.83 mV over corners, 0.75 to 8.29 mV in magnitude over the samples.
+     - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 100 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: 2.87 to 4.07 mV over corners, 0.10 to 6.76 mV in magnitude over the samples.
      - calibrate, rows settled (every corner) and settled_mismatch (10 samples).
    * - case 2
      - The offset is trimmed at one OTA current and used at another.
@@ -75,7 +75,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - case 3
      - R_F C_F2 plus noise gain over 2 pi GBW was 10 to 14 ns, against 9 ns.
      - serious
-     - Fixed with the calibration GBW of R17. The step time constant with the LO running is 4.26 to 7.07 ns (calibrate), and the MSB trial is within 3.21 mV of its final level at the strobe at slow_hot on the extracted core, over the 2.5 mV row (step, pending after three attempts).
+     - Fixed with the calibration GBW of R17. The step time constant with the LO running is 4.21 to 7.03 ns (calibrate), and the MSB trial is within 3.20 mV of its final level at the strobe at slow_hot on the extracted core, over the 2.5 mV row (step, pending after three attempts).
      - calibrate, tau_ns; step, trial_error at every corner.
    * - DAC step
      - With the LO running the DAC step is 7.7 mV instead of 10 mV, and each trial has a slow tail of about 8 %.
@@ -85,7 +85,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R11
      - The trim was found at one OTA current and used at another: 42.4 mV in sample 4.
      - serious
-     - The folded-cascode OTA runs the same currents in both modes. Only the switched part of its compensation capacitance and the C_F path change with ``cal``. The output shift between the modes at a fixed code is under 0.001 mV in the 10 samples, and the residual after trim is -6.41 to 3.44 mV over the samples.
+     - The folded-cascode OTA runs the same currents in both modes. Only the switched part of its compensation capacitance and the C_F path change with ``cal``. The output shift between the modes at a fixed code is under 0.001 mV in the 10 samples, and the residual after trim is -6.24 to 3.37 mV over the samples.
      - offset_mismatch; mode_shift in 10 samples (modes bench).
    * - R12
      - The residual was read before the output had settled.
@@ -100,7 +100,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R14
      - The corner runs did not reach the MSB boundary.
      - serious
-     - Two rows at slow_cold set a tone at the corner's conversion phase (4.3 deg from a cosine in the gain bench) for an untrimmed offset of about 0.9 of the MSB step (276 mV when they were set, 280 mV now). They read +253.0 and -249.6 mV before trim, end at codes -28 and +28, and leave +3.71 and -0.43 mV.
+     - Two rows at slow_cold set a tone at the corner's conversion phase (4.3 deg from a cosine in the gain bench) for an untrimmed offset of about 0.9 of the MSB step (276 mV when they were set, 280 mV now). They read +252.5 and -248.9 mV before trim, end at codes -28 and +28, and leave +3.86 and -0.48 mV.
      - cal_msb_pos and cal_msb_neg.
    * - R15
      - The code passed through the opposite polarity for about 100 ps.
@@ -115,7 +115,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R17
      - 500 MHz of calibration GBW leaves the MSB trial 6 to 10 mV short.
      - serious
-     - Calibration GBW of 0.79 GHz at the slow corners, 1.05 GHz at typ and 1.38 GHz at fast_cold (scratch AC deck), pm_cal 54.0 to 59.8 deg with the OTA extracted. The trial error is still 3.21 mV at slow_hot on the extracted core (2.80 mV before the OTA's cascode current was raised for the receive margin, failure note "Receive margin at slow MOS, best-case passives and hot"), from the C_F tracking tail rather than the loop (failure note "Trial error against an unsettled level").
+     - Calibration GBW of 0.79 GHz at the slow corners, 1.05 GHz at typ and 1.38 GHz at fast_cold (scratch AC deck), pm_cal 54.0 to 59.8 deg with the OTA extracted. The trial error is still 3.20 mV at slow_hot on the extracted core (2.80 mV before the OTA's cascode current was raised for the receive margin, failure note "Receive margin at slow MOS, best-case passives and hot"), from the C_F tracking tail rather than the loop (failure note "Trial error against an unsettled level").
      - step, trial_error (pending); loop, pm_cal; the boundary rows.
    * - R18
      - No single tracking resistor meets both the trial error and the 500 ns row.
@@ -137,3 +137,43 @@ The plan was reviewed before design by readers who worked concrete cases by hand
      - serious
      - The locked offset rows carry min -25 mV. ``settled_mv`` and ``trial_error_mv`` are printed as magnitudes with their signs in ``settled_sign`` and ``trial_error_sign``, and their rows give min 0, so neither is in ``as_printed``. The boundary rows bound ``residual_mv`` from both sides.
      - the lock; measurement tests; the rows.
+   * - R22
+     - The fold sinks of the OTA's first stage are set by a local loop that senses the second-stage gates, and no bench showed its stability.
+     - serious
+     - With that loop broken the rest of the OTA has no stable operating point, and the extracted cell has no port inside the loop, so the loop bench steps a 1 uA common-mode current into the first-stage outputs in both modes and reads the fold-sink gate, which follows T / (1 + T). A project row holds the worse mode's overshoot under 23 %, that of a two-pole loop with 45 deg of margin. Calibration is the worse mode at every corner, 7.6 to 17.2 % (loop, one ``signoff sim`` run a corner, extracted core). A ring near 400 MHz in the first 4 ns at fast_cold is not judged by the row.
+     - ota_cm_step at every corner (loop).
+   * - R23
+     - The startup bench stopped with "timestep too small" 6.16 us into the supply ramp at ss, 1.08 V, -40 C with bcs passives.
+     - minor
+     - The deck integrates with the trapezoidal method at the same tolerance and measures the same way. It reads 0 us at the four crossings and the four corners (startup, ``signoff sim`` through the crossed configuration and the project's, extracted core; failure note "Start-up solver stop at a crossing").
+     - startup at every corner in CI; the ss_bcs crossing in ``make crossed``.
+   * - R24
+     - A gain model with the netlist's 2700 ohm misses the transistors by 1.25 dB at fast_cold, where rppd is at its bcs value.
+     - serious
+     - The model bench runs the feedback network alone at the corner for R_F, C_F2, R_T and C_F, the quad alone for R_on at the measured virtual-ground voltage, and rf_cap with the quad's RF-node capacitance in an AC run at 2.44 GHz. R_F reads 2419 ohm at fast_cold and 2992 ohm at slow_hot.
+     - model_gain at every corner (model).
+   * - R25
+     - A latch-offset run under a 1 GHz strobe cannot resolve at the slow corners.
+     - serious
+     - Thirty latches in one netlist, each behind its own clk_buf and strobed at 20 MHz, search their trip points on DC inputs in six steps, with the kit's mismatch sections and fixed seeds.
+     - model_yield at every corner (model).
+   * - R26
+     - The model bench's transistor gain run, the gain deck's four phases of 200 ns, costs 8 to 9.5 CPU-minutes a corner by itself.
+     - serious
+     - The gain deck takes its run length as parameters. The gain bench runs four phases of 80 ns, 0.035 dB under a fitted 300 ns value at typ, and the model bench four of 40 ns. The block draws run as instances of one netlist. A model bench costs 4.0 to 4.6 CPU-minutes a corner on the 2.0 GHz Xeon (model, one ``signoff sim`` run a corner).
+     - the CPU total that CI prints.
+   * - R27
+     - CI took 292.1 CPU-minutes, at least 146 minutes on two cores, before the model and the logic were added.
+     - serious
+     - The calibrate deck sets ``xtrtol=7``, which saves about 40 % of a run (376 against 636 CPU-seconds at slow_cold, residual within 0.08 mV of a ``reltol=1e-4`` reference, same code, ``cal_ns`` 0.01 ns apart; failure note "Calibrate cost after the DAC rebuild"). The step bench runs at ``reltol=2e-4``, within 0.02 mV of 1e-4, and the gain bench at 80 ns a phase. With the model, its planted fault and the logic added, the CI run on f79981b took 241.0 CPU-minutes in 35 minutes on 8 cores of the 2.0 GHz Xeon, within the plan's table but about 121 minutes on two cores, at the limit (failure note "CI time on two cores").
+     - the CPU total that every CI run prints.
+   * - R28
+     - A circuit slip moves the model and the transistors together, so ``model_gain`` cannot catch it.
+     - serious
+     - The planted fault builds DAC bit 3 from half its cells. The model reads the halved step from its own DAC runs, and the search leaves residuals near -35 mV for untrimmed offsets between 0 and about 20 mV. In a scratch copy the yield fell to 82.5 % at typ and 86 % at slow_cold, while the gain error stayed at 0.23 dB.
+     - the fault dac_bit3_half, caught by model_yield.
+   * - release phases
+     - In the logic bench, one of 20 release phases spaced evenly over the period falls on a clock edge, where the edge count becomes a race of the simulator.
+     - minor
+     - The 20 phases are offset by half a step from the edges.
+     - logic_bench.

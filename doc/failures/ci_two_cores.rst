@@ -1,0 +1,22 @@
+CI time on two cores
+====================
+
+CI must end within 120 minutes on a machine that may have only two cores. The CI run on 96b0250 took 292.1 CPU-minutes, about 146 minutes on two cores, before the model, its planted fault and the logic were added, which the plan put at about 80 CPU-minutes more. Three changes were made, each checked against a run at a tighter tolerance on the 2.0 GHz Xeon (one ``signoff sim`` run a case, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - check against the tighter run
+     - CPU of one run, before and after
+   * - calibrate sets ``xtrtol=7``, which the logic's XSPICE instances had dropped to 1
+     - residual 0.075 mV apart at slow_cold, same code, ``cal_ns`` 0.01 ns apart (failure note "Calibrate cost after the DAC rebuild")
+     - 636 s and 376 s at slow_cold
+   * - step at ``reltol=2e-4`` in place of 1e-4
+     - trial error within 0.02 mV at four corner cases (failure note "Trial error against an unsettled level")
+     - 756 s and 611 s at typ
+   * - gain at four phases of 80 ns in place of 200 ns
+     - 0.027 dB under the 200 ns run at typ, 0.035 dB under a value fitted to a 300 ns run
+     - 492 s and 208 s at typ
+
+The CI run on f79981b, with the model at four corners (4.9 to 5.6 CPU-minutes a corner, printed by the model bench as ``cpu_min``), the planted DAC fault that reruns it at four corners, the logic bench and the flow, took 241.0 CPU-minutes in 35 minutes on 8 cores of the same Xeon. That keeps to the plan's CPU table (about 250 on this processor), but on two cores it would take about 121 minutes, at the limit, with no room for a slower machine. The 16 calibrate runs are still most of it, about 100 CPU-minutes by the single runs above, and the step bench about 50. The step bench's tolerance cannot go further (3e-4 moved the trial error by up to 0.16 mV), so the next saving must come from the calibrate runs.

@@ -21,35 +21,41 @@ Every device is sg13_lv MOS, cap_cmim or rppd, at 1.2 V (1.08 to 1.32 V) from -4
 
 ## Results
 
-mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them, and the behavioural model is not built. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (the CI run of this revision) at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every row, because not every cell is drawn.
+mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (CI run on commit f79981b, see "CI time") at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. The model rows come from the behavioural model, set against its own transistor run at each corner, and the logic rows from the RTL and the routed logic. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every transistor row, because not every cell is drawn.
 
 | figure | limit | worst | range | status |
 |---|---|---|---|---|
-| residual offset after trim | -25 to 25 mV | -3.20 mV (fast_cold) | -3.20 to -2.91 mV, 1.71 to 2.53 mV before trim | met |
-| residual offset, 10 mismatch samples | -25 to 25 mV | -6.41 mV (sample 8) | -6.41 to 3.44 mV, -69.8 to 107.2 mV before trim | met |
-| offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 7.37 mV (sample 9) | 2.90 to 4.09 mV over corners, 0.24 to 7.37 mV in the samples | met |
-| residual at the MSB boundary, slow_cold, untrimmed +252.3 and -248.8 mV | -25 to 25 mV (project rows) | +3.72 mV | +3.72 and -0.43 mV, codes -28 and +28 | met |
-| calibration time, reset released just after a delayed clock edge | 500 ns | 445.8 ns (slow_hot) | 443.2 to 445.8 ns | met |
-| catch-up slot, `done` to the fall of `cal` | 20 to 30 ns (project row) | 24.3 ns (typ) | 24.3 to 24.5 ns | met |
-| time at the opposite code polarity | 0 ns (project row) | 0 ns | 0 ns at every corner and sample | met |
-| supply current after calibration | 5.5 mA | 4.05 mA (typ) | typ only; 2.94 to 4.37 mA over corners | met |
-| DC conversion gain, capacitor removed | 18 to 24 dB | 21.43 dB (fast_cold) | 21.43 to 21.88 dB | met |
+| residual offset after trim | -25 to 25 mV | -3.12 mV (slow_hot) | -3.12 to -2.75 mV, 1.71 to 3.07 mV before trim | met |
+| residual offset, 10 mismatch samples | -25 to 25 mV | -6.24 mV (sample 8) | -6.24 to 3.37 mV, -69.2 to 106.9 mV before trim | met |
+| offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 6.76 mV (sample 10) | 2.87 to 4.07 mV over corners, 0.10 to 6.76 mV in the samples | met |
+| residual at the MSB boundary, slow_cold, untrimmed +252.5 and -248.9 mV | -25 to 25 mV (project rows) | +3.86 mV | +3.86 and -0.48 mV, codes -28 and +28 | met |
+| calibration time, reset released just after a delayed clock edge | 500 ns | 445.8 ns (slow_hot) | 443.3 to 445.8 ns | met |
+| catch-up slot, `done` to the fall of `cal` | 20 to 30 ns (project row) | 24.3 ns (typ) | 24.3 to 24.6 ns | met |
+| time at the opposite code polarity | 0 ns (project row) | 0 ns | 0 ns at every corner | met |
+| supply current after calibration | 5.5 mA | 4.05 mA (typ) | typ only; 2.94 to 4.38 mA over corners | met |
+| DC conversion gain, capacitor removed | 18 to 24 dB | 21.44 dB (fast_cold) | 21.44 to 21.86 dB | met |
 | HD3 at 600 mVpp, 1 MHz, extracted core | -45 dBc | -82.0 dBc (slow_hot) | -90.5 to -82.0 dBc | met |
 | receive loop margin | 50 deg | 77.6 deg (fast_cold) | 77.6 to 86.4 deg | met |
 | calibration loop margin | 45 deg | 54.0 deg (fast_cold) | 54.0 to 59.8 deg | met |
 | CMFB margin, worse mode | 45 deg | 57.3 deg (fast_cold) | 57.3 to 66.9 deg | met |
 | V-to-I servo margin | 45 deg | 92.3 deg (fast_cold) | 92.3 to 96.0 deg | met |
+| overshoot of the OTA's local common-mode loop after a common-mode step, worse mode | 23 % (project row) | 17.2 % (fast_cold) | 7.6 to 17.2 %, calibration the worse mode at every corner | met |
 | loaded DC gain of the OTA | 60 dB (project row) | 63.9 dB (slow_hot) | 63.9 to 71.4 dB | met |
 | loaded DC gain at fast_cold moved to 1.08 V and 85 C | 60 dB (project row) | 61.4 dB | one case | met |
 | MSB step, calibration mode, LO running | 270 to 370 mV (project row) | 279.2 mV (slow_hot) | 279.2 to 357.4 mV | met |
-| MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 3.21 mV (slow_hot) | 1.43 to 3.21 mV | missed at slow_hot after three attempts, pending |
-| MSB trial error at fast_cold moved to 1.08 V and 85 C | 2.5 mV (project row) | 2.27 mV | 2.26 and 2.27 mV | met |
+| MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 3.20 mV (slow_hot) | 1.41 to 3.20 mV | missed at slow_hot after three attempts, pending |
+| MSB trial error at fast_cold moved to 1.08 V and 85 C | 2.5 mV (project row) | 2.26 mV | both signs | met |
 | output shift between modes at a fixed code, 10 samples | 3 mV (project row) | 0.0005 mV | under 0.001 mV | met |
 | start-up after a 10 us supply ramp | 2 us | 0 us | settled as the ramp ends | met |
-| calibration step time constant, LO running | | 7.07 ns (slow_cold) | 4.26 to 7.07 ns | printed as tau_ns |
+| calibration step time constant, LO running | | 7.03 ns (slow_cold) | 4.21 to 7.03 ns | printed as tau_ns |
 | output noise, 10 kHz to 1 MHz, .noise estimate with the switches biased on and the source at the quad | 0.3 mVrms (stretch) | 0.482 mVrms (slow_hot) | 0.360 to 0.482 mVrms | missed, pending |
-| model gain error, model yield | 0.5 dB, 99 % | | | not built, pending |
-| logic bench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack 0 | | | not built, pending |
+| model DC conversion gain against its transistor run | 0.5 dB | 0.19 dB (slow_hot) | 0.11 to 0.19 dB | met |
+| model draws within 25 mV after trim, 200 draws a corner | 99 % | 100 % | 100 % at every corner, no misses | met |
+| failed checks of the self-checking search bench, RTL in Verilator | 0 | 0 of 179,520 | one run | met |
+| unknown outputs after reset, RTL in Icarus | 0 | 0 | one run | met |
+| routing and antenna violations after the stock flow | 0 | 0 | one run | met |
+| setup slack, worse of the slow and fast Liberty corners, 5 % derate | 0 ns | 2.095 ns (slow) | 2.095 and 2.580 ns | met |
+| hold slack, worse of the two corners | 0 ns | 0.131 ns (fast) | 0.131 and 0.311 ns | met |
 
 ![calibration at typ](doc/calibrate_typ.png)
 
@@ -57,9 +63,39 @@ The plot is the calibration transient at typ with the extracted core, written by
 
 Outside CI, `make crossed` runs the short benches at four crossings of process, supply, temperature and passives, and the loop and step benches also at each crossing moved to 1.08 V and 85 C ("Crossed corners" in `doc/`). `make rfamp` runs the self-mixing cases at typ at a tighter solver tolerance ("Self-mixing cases"). Both record misses as well as passes; the misses at the crossings are in the pending list.
 
+### Model
+
+The model bench (`model/`, bench `model`) runs its own block simulations at the corner and then the model. The gain part solves one side of the running quad over one LO period, with each switch's conductance taken from its gate waveform, rf_cap and the RF-node capacitance in series with the 200 ohm source, R_F at the corner and the loop's finite gain. The search part runs the search logic over 200 fixed-seed draws with the measured DAC steps, the calibration loop's settling and tracking tail, the latch's trip-point spread and noise, the untrimmed offset formed as the OTA's input offset times the running LO's noise gain plus the current offsets through R_F, and the mode shift. The latch noise is an estimate from `.noise`. The figures below are from the model bench in the CI run on f79981b.
+
+| corner | R_F | R_on | noise gain | gain, model | gain, transistors (4 x 40 ns) | error | untrimmed offset, sigma | trip point, sigma | yield | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 2701 ohm | 34.1 ohm | 20.9 | 21.91 dB | 21.77 dB | 0.13 dB | 33.9 mV | 2.42 mV | 100 % | 5.1 min |
+| slow_hot | 2992 ohm | 50.3 ohm | 20.1 | 21.81 dB | 21.62 dB | 0.19 dB | 32.3 mV | 2.41 mV | 100 % | 4.9 min |
+| slow_cold | 2941 ohm | 47.4 ohm | 20.0 | 21.92 dB | 21.79 dB | 0.13 dB | 29.9 mV | 2.15 mV | 100 % | 5.1 min |
+| fast_cold | 2419 ohm | 25.3 ohm | 20.1 | 21.53 dB | 21.42 dB | 0.11 dB | 32.5 mV | 2.44 mV | 100 % | 5.6 min |
+
+The model also predicts the residuals of the 10 transistor mismatch samples from their offsets before trim, with the parameters of the same run at typ (`make model-compare`). It ends at the same code as the transistors in every sample, and its residuals are within 1.95 mV of theirs.
+
+| sample | before trim | model residual | transistor residual |
+|---|---|---|---|
+| 1 | -36.74 mV | -2.03 mV | -2.79 mV |
+| 2 | 2.91 mV | -2.19 mV | -2.52 mV |
+| 3 | -3.89 mV | 1.05 mV | 0.81 mV |
+| 4 | 19.01 mV | 3.99 mV | 3.37 mV |
+| 5 | -16.98 mV | -2.11 mV | -1.71 mV |
+| 6 | 106.87 mV | 2.58 mV | 2.87 mV |
+| 7 | -33.03 mV | 1.68 mV | 1.61 mV |
+| 8 | 0.80 mV | -4.29 mV | -6.24 mV |
+| 9 | -69.21 mV | -4.75 mV | -4.18 mV |
+| 10 | -18.81 mV | -3.94 mV | -4.43 mV |
+
+### Logic
+
+`logic/` holds the search testbench (Verilator), the reset test (Icarus) and the stock-flow script, described in `logic/README.md`. The flow places and routes `sar_trim` in 1,344 um2 of standard cells and gives 28.5 uW at typ with the tools' default switching activity, about 24 uA from 1.2 V, which the transistor supply current does not contain.
+
 ### Drawn cells
 
-mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run of this revision.
+mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run on f79981b.
 
 | cell | area | wiring | row | extracted, four corners |
 |---|---|---|---|---|
@@ -73,7 +109,7 @@ The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 
 
 ### CI time
 
-The CI run of this revision (commit 96b0250; the commits after it change only documents, the pending list and the calibration plot) took 43 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 292.1 CPU-minutes in all; `.ci/run` prints both at its end. The 16 calibrate runs are most of it, each 80 ns longer for the mismatch samples' reconnection tail (failure note "Reconnection tail in the mismatch samples"), and the step bench runs at a tighter tolerance, now at five corner cases with the crossing row at fast_cold moved to 1.08 V and 85 C. On a 2-core machine the same work would take about 146 minutes, over CI's 120-minute limit. Side by side on this machine, both at slow_cold on one thread, one calibrate run took 10.5 CPU-minutes against 29.8 for the first cut. The failure note "Calibrate run time" gives the levers and the check against a tight-tolerance run.
+The CI run on f79981b took 35 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 241.0 CPU-minutes in all; `.ci/run` prints both at its end. On a 2-core machine the same work would take about 121 minutes, at CI's 120-minute limit. That run, with this revision's benches, sat 51 CPU-minutes under the 292.1 of the run before, although it added the model at four corners (about 21 CPU-minutes), the planted DAC fault that reruns the model at four corners, and the logic and its flow (about 3). Three changes made the room, each checked against a tighter reference run: the calibrate deck sets `xtrtol=7` (376 against 636 CPU-seconds a run at slow_cold, failure note "Calibrate cost after the DAC rebuild"), the step bench runs at `reltol=2e-4` (failure note "Trial error against an unsettled level"), and the gain bench runs four phases of 80 ns in place of 200 ns. The failure note "CI time on two cores" gives what is left.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -86,9 +122,9 @@ Two commands do all the set-up on a fresh machine from a clone:
 | `make calibrate` | the main job: installs the Python packages, builds the d_cosim library, calibrates the whole channel at typ, prints the offset before and after, the code and the time, and writes `build/calibrate_typ.png` |
 | `make test` | installs and builds the same, then runs the measurement tests (`python3 -m pytest -q tests`) |
 
-`make gds` draws mixer_quad, ota and cmfb into `build/gds/`, `make extracted` writes their extracted netlists with the parallel fingers merged (`build/extracted/`), and `make layout-png` renders the pictures in `doc/`. `make signoff` runs the whole sign-off, as CI does. `make sizing` writes the gm/ID tables that the device sizes come from (`build/sizing/gmid_<corner>.csv`), and `make benches` runs gain, hd3, noise, startup, loop and modes at one corner (`CORNER=slow_cold`). `make crossed` and `make rfamp` run the recorded cases outside CI.
+`make gds` draws mixer_quad, ota and cmfb into `build/gds/`, `make extracted` writes their extracted netlists with the parallel fingers merged (`build/extracted/`), and `make layout-png` renders the pictures in `doc/`. `make signoff` runs the whole sign-off, as CI does. `make sizing` writes the gm/ID tables that the device sizes come from (`build/sizing/gmid_<corner>.csv`), and `make benches` runs gain, hd3, noise, startup, loop and modes at one corner (`CORNER=slow_cold`). `make crossed` and `make rfamp` run the recorded cases outside CI. `make model` runs the model bench at one corner (`MODEL_CORNER=typ`), and `make model-compare` sets the model's residuals beside those of the mismatch samples in a full run's `spec/values.csv`. `make logic-bench` runs the search bench and the reset test, and `make flow` the stock flow (`logic/README.md`).
 
-The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Verilator, the ihp-sg13g2 kit under `$PDK_ROOT`, and `$PYTHON_EXE`, a Python with KLayout's `klayout` module, into which the build installs gdstk from the package index. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with its stock flow at `$FLOW_HOME`, the ihp-sg13g2 kit under `$PDK_ROOT`, and `$PYTHON_EXE`, a Python with KLayout's `klayout` module, into which the build installs gdstk from the package index. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -110,7 +146,9 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Veril
 |---|---|
 | `spice/` | one leaf cell a file (lo_buf, mixer_quad, rf_cap, ota, cmfb, tia_fb, lvl_shift, idac, strongarm, clk_buf, bias) and the levels tia, channel, sar_logic and tune_null |
 | `rtl/` | `sar_trim.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks: calibrate, step, step_op, gain, hd3, loop, modes, noise, startup, and `include/` with the pieces they share |
+| `logic/` | the search testbench, the reset test, the flow's configuration, SDC and scripts |
+| `model/` | the behavioural model, its command bench and the block runs that feed it |
+| `benches/` | ngspice decks: calibrate, step, step_op, gain, hd3, loop, modes, noise, startup, `include/` with the pieces they share, and `model/` with the model's block runs |
 | `meas/` | measurement code that the benches run on their raw files |
 | `sizing/` | the gm/ID sweep |
 | `layout/` | `draw.py`, which draws the three cells from the kit's PCells, and its requirements |
