@@ -21,7 +21,7 @@ Every device is sg13_lv MOS, cap_cmim or rppd, at 1.2 V (1.08 to 1.32 V) from -4
 
 ## Results
 
-mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (CI run on commit f79981b, see "CI time") at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. The model rows come from the behavioural model, set against its own transistor run at each corner, and the logic rows from the RTL and the routed logic. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every transistor row, because not every cell is drawn.
+mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (CI run on commit 0783808, see "CI time") at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. The model rows come from the behavioural model, set against its own transistor run at each corner, and the logic rows from the RTL and the routed logic. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every transistor row, because not every cell is drawn.
 
 | figure | limit | worst | range | status |
 |---|---|---|---|---|
@@ -65,14 +65,14 @@ Outside CI, `make crossed` runs the short benches at four crossings of process, 
 
 ### Model
 
-The model bench (`model/`, bench `model`) runs its own block simulations at the corner and then the model. The gain part solves one side of the running quad over one LO period, with each switch's conductance taken from its gate waveform, rf_cap and the RF-node capacitance in series with the 200 ohm source, R_F at the corner and the loop's finite gain. The search part runs the search logic over 200 fixed-seed draws with the measured DAC steps, the calibration loop's settling and tracking tail, the latch's trip-point spread and noise, the untrimmed offset formed as the OTA's input offset times the running LO's noise gain plus the current offsets through R_F, and the mode shift. The latch noise is an estimate from `.noise`. The figures below are from the model bench in the CI run on f79981b.
+The model bench (`model/`, bench `model`) runs its own block simulations at the corner and then the model. The gain part solves one side of the running quad over one LO period, with each switch's conductance taken from its gate waveform, rf_cap and the RF-node capacitance in series with the 200 ohm source, R_F at the corner and the loop's finite gain. The search part runs the search logic over 200 fixed-seed draws with the measured DAC steps, the calibration loop's settling and tracking tail, the latch's trip-point spread and noise, the untrimmed offset formed as the OTA's input offset times the running LO's noise gain plus the current offsets through R_F, and the mode shift. The latch noise is an estimate from `.noise`. The figures below are from the model bench in the CI run on 0783808.
 
 | corner | R_F | R_on | noise gain | gain, model | gain, transistors (4 x 40 ns) | error | untrimmed offset, sigma | trip point, sigma | yield | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2701 ohm | 34.1 ohm | 20.9 | 21.91 dB | 21.77 dB | 0.13 dB | 33.9 mV | 2.42 mV | 100 % | 5.1 min |
-| slow_hot | 2992 ohm | 50.3 ohm | 20.1 | 21.81 dB | 21.62 dB | 0.19 dB | 32.3 mV | 2.41 mV | 100 % | 4.9 min |
-| slow_cold | 2941 ohm | 47.4 ohm | 20.0 | 21.92 dB | 21.79 dB | 0.13 dB | 29.9 mV | 2.15 mV | 100 % | 5.1 min |
-| fast_cold | 2419 ohm | 25.3 ohm | 20.1 | 21.53 dB | 21.42 dB | 0.11 dB | 32.5 mV | 2.44 mV | 100 % | 5.6 min |
+| typ | 2701 ohm | 34.1 ohm | 20.9 | 21.91 dB | 21.77 dB | 0.13 dB | 33.9 mV | 2.42 mV | 100 % | 4.1 min |
+| slow_hot | 2992 ohm | 50.3 ohm | 20.1 | 21.81 dB | 21.62 dB | 0.19 dB | 32.3 mV | 2.41 mV | 100 % | 3.9 min |
+| slow_cold | 2941 ohm | 47.4 ohm | 20.0 | 21.92 dB | 21.79 dB | 0.13 dB | 29.9 mV | 2.15 mV | 100 % | 3.9 min |
+| fast_cold | 2419 ohm | 25.3 ohm | 20.1 | 21.53 dB | 21.42 dB | 0.11 dB | 32.5 mV | 2.44 mV | 100 % | 4.0 min |
 
 The model also predicts the residuals of the 10 transistor mismatch samples from their offsets before trim, with the parameters of the same run at typ (`make model-compare`). It ends at the same code as the transistors in every sample, and its residuals are within 1.95 mV of theirs.
 
@@ -95,7 +95,7 @@ The model also predicts the residuals of the 10 transistor mismatch samples from
 
 ### Drawn cells
 
-mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run on f79981b.
+mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run on 0783808.
 
 | cell | area | wiring | row | extracted, four corners |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 
 
 ### CI time
 
-The CI run on f79981b took 35 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 241.0 CPU-minutes in all; `.ci/run` prints both at its end. On a 2-core machine the same work would take about 121 minutes, at CI's 120-minute limit. That run, with this revision's benches, sat 51 CPU-minutes under the 292.1 of the run before, although it added the model at four corners (about 21 CPU-minutes), the planted DAC fault that reruns the model at four corners, and the logic and its flow (about 3). Three changes made the room, each checked against a tighter reference run: the calibrate deck sets `xtrtol=7` (376 against 636 CPU-seconds a run at slow_cold, failure note "Calibrate cost after the DAC rebuild"), the step bench runs at `reltol=2e-4` (failure note "Trial error against an unsettled level"), and the gain bench runs four phases of 80 ns in place of 200 ns. The failure note "CI time on two cores" gives what is left.
+The CI run on 0783808 took 31 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 212.1 CPU-minutes in all; `.ci/run` prints both at its end. On a 2-core machine the same work would take about 106 minutes, under CI's 120-minute limit with little to spare. An earlier run of the same benches on f79981b, whose two planted circuit faults still broke their benches rather than failing their rows, printed 241.0 CPU-minutes in 35 minutes on the same machine, so the total varies by about 10 % between runs. The run before this revision's changes took 292.1 CPU-minutes, and this revision added the model at four corners (3.9 to 4.1 CPU-minutes a corner), the planted DAC fault that reruns the model at four corners, and the logic and its flow (about 3). Three changes made the room, each checked against a tighter reference run: the calibrate deck sets `xtrtol=7` (376 against 636 CPU-seconds a run at slow_cold, failure note "Calibrate cost after the DAC rebuild"), the step bench runs at `reltol=2e-4` (failure note "Trial error against an unsettled level"), and the gain bench runs four phases of 80 ns in place of 200 ns. The failure note "CI time on two cores" gives what is left.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
