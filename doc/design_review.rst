@@ -30,7 +30,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R4
      - CI over 120 minutes on two cores.
      - serious
-     - About 106 minutes on two cores, see R27. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20), and to 6.3 with ``xtrtol=7``. The drawn cells' parallel fingers are merged before simulation, which keeps the extracted OTA at its schematic's 39 MOS.
+     - About 106 minutes on two cores, see R27. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20), and to 7.4 with ``xtrtol=7``. The drawn cells' parallel fingers are merged before simulation, which keeps the extracted OTA at its schematic's 39 MOS.
      - the CPU total that every CI run prints.
    * - R5
      - Corner runs never exercise the search.
@@ -165,7 +165,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R27
      - CI took 292.1 CPU-minutes, at least 146 minutes on two cores, before the model and the logic were added.
      - serious
-     - The calibrate deck sets ``xtrtol=7``, which saves about 40 % of a run (376 against 636 CPU-seconds at slow_cold, residual within 0.08 mV of a ``reltol=1e-4`` reference, same code, ``cal_ns`` 0.01 ns apart; failure note "Calibrate cost after the DAC rebuild"). The step bench runs at ``reltol=2e-4``, within 0.02 mV of 1e-4, and the gain bench at 80 ns a phase. With the model, its planted fault and the logic added, the CI run on 0783808 took 212.1 CPU-minutes in 31 minutes on 8 cores of the 2.0 GHz Xeon, within the plan's table and about 106 minutes on two cores (failure note "CI time on two cores").
+     - The calibrate deck sets ``xtrtol=7``, which saves about 39 % of a run (442 against 722 CPU-seconds at slow_cold, side by side, residual within 0.08 mV of a ``reltol=1e-4`` reference, same code, ``cal_ns`` 0.01 ns apart; failure note "Calibrate cost after the DAC rebuild"). The step bench runs at ``reltol=2e-4``, within 0.02 mV of 1e-4, and the gain bench at 80 ns a phase. With the model, its planted fault and the logic added, the CI run on 0783808 took 212.1 CPU-minutes in 31 minutes on 8 cores of the 2.0 GHz Xeon, within the plan's table and about 106 minutes on two cores (failure note "CI time on two cores").
      - the CPU total that every CI run prints.
    * - R28
      - A circuit slip moves the model and the transistors together, so ``model_gain`` cannot catch it.

@@ -11,7 +11,7 @@ CI must end within 120 minutes on a machine that may have only two cores. The CI
      - CPU of one run, before and after
    * - calibrate sets ``xtrtol=7``, which the logic's XSPICE instances had dropped to 1
      - residual 0.075 mV apart at slow_cold, same code, ``cal_ns`` 0.01 ns apart (failure note "Calibrate cost after the DAC rebuild")
-     - 636 s and 376 s at slow_cold
+     - 722 s and 442 s at slow_cold, side by side
    * - step at ``reltol=2e-4`` in place of 1e-4
      - trial error within 0.02 mV at four corner cases (failure note "Trial error against an unsettled level")
      - 756 s and 611 s at typ
@@ -19,4 +19,4 @@ CI must end within 120 minutes on a machine that may have only two cores. The CI
      - 0.027 dB under the 200 ns run at typ, 0.035 dB under a value fitted to a 300 ns run
      - 492 s and 208 s at typ
 
-The CI run on 0783808, with the model at four corners (3.9 to 4.1 CPU-minutes a corner, printed by the model bench as ``cpu_min``), the planted DAC fault that reruns it at four corners, the logic bench and the flow, took 212.1 CPU-minutes in 31 minutes on 8 cores of the same Xeon, about 106 minutes on two cores. An earlier run of the same benches on f79981b printed 241.0 CPU-minutes, with the model at 4.9 to 5.6 CPU-minutes a corner, so the total moves by about 10 % from run to run on this machine. Both keep to the plan's CPU table (about 250 on this processor), but the worse of them would take about 121 minutes on two cores, so a slower two-core machine has no room. The 16 calibrate runs are still most of it, about 100 CPU-minutes by the single runs above, and the step bench about 50. The step bench's tolerance cannot go further (3e-4 moved the trial error by up to 0.16 mV), so the next saving must come from the calibrate runs.
+The CI run on 0783808, with the model at four corners (3.9 to 4.1 CPU-minutes a corner, printed by the model bench as ``cpu_min``), the planted DAC fault that reruns it at four corners, the logic bench and the flow, took 212.1 CPU-minutes in 31 minutes on 8 cores of the same Xeon, about 106 minutes on two cores. An earlier run of the same benches on f79981b printed 241.0 CPU-minutes, with the model at 4.9 to 5.6 CPU-minutes a corner, so the total moves by about 10 % from run to run on this machine. Both keep to the plan's CPU table (about 250 on this processor), but the worse of them would take about 121 minutes on two cores, so a slower two-core machine has no room. The 16 calibrate runs are still most of it, about 120 CPU-minutes by the single runs above, and the step bench about 50. The step bench's tolerance cannot go further (3e-4 moved the trial error by up to 0.16 mV), so the next saving must come from the calibrate runs.

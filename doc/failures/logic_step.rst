@@ -45,4 +45,4 @@ The cause is in ngspice itself. Any XSPICE instance (a bridge, a gate or d_cosim
      - 0
      - 445.58
 
-The CPU figures are those of the whole ``signoff sim`` command, which includes a few seconds of extraction. The deck as it was before, at ``reltol=5e-3`` with the tolerance left at 1, took 636 s in a later run on the same machine, with the residual at -2.911 mV, code 0 and ``cal_ns`` 445.59, so the variable saves about 40 % of a calibrate run.
+The CPU figures are those of the whole ``signoff sim`` command, which includes a few seconds of extraction. The deck with and without the variable was then run side by side at slow_cold, one thread each (``signoff sim`` with ``--at xtrtol=1`` and ``--at xtrtol=7``, ``reltol=5e-3``, extracted core). It took 722 CPU-seconds at a tolerance of 1 and 442 at 7, with the residual at -2.911 and -2.848 mV, code 0 in both and ``cal_ns`` at 445.593 and 445.588, so the variable saves about 39 % of a calibrate run.

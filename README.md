@@ -109,7 +109,7 @@ The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 
 
 ### CI time
 
-The CI run on 0783808 took 31 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 212.1 CPU-minutes in all; `.ci/run` prints both at its end. On a 2-core machine the same work would take about 106 minutes, under CI's 120-minute limit with little to spare. An earlier run of the same benches on f79981b, whose two planted circuit faults still broke their benches rather than failing their rows, printed 241.0 CPU-minutes in 35 minutes on the same machine, so the total varies by about 10 % between runs. The run before this revision's changes took 292.1 CPU-minutes, and this revision added the model at four corners (3.9 to 4.1 CPU-minutes a corner), the planted DAC fault that reruns the model at four corners, and the logic and its flow (about 3). Three changes made the room, each checked against a tighter reference run: the calibrate deck sets `xtrtol=7` (376 against 636 CPU-seconds a run at slow_cold, failure note "Calibrate cost after the DAC rebuild"), the step bench runs at `reltol=2e-4` (failure note "Trial error against an unsettled level"), and the gain bench runs four phases of 80 ns in place of 200 ns. The failure note "CI time on two cores" gives what is left.
+The CI run on 0783808 took 31 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 212.1 CPU-minutes in all; `.ci/run` prints both at its end. On a 2-core machine the same work would take about 106 minutes, under CI's 120-minute limit with little to spare. An earlier run of the same benches on f79981b, whose two planted circuit faults still broke their benches rather than failing their rows, printed 241.0 CPU-minutes in 35 minutes on the same machine, so the total varies by about 10 % between runs. The run before this revision's changes took 292.1 CPU-minutes, and this revision added the model at four corners (3.9 to 4.1 CPU-minutes a corner), the planted DAC fault that reruns the model at four corners, and the logic and its flow (about 3). Three changes made the room, each checked against a tighter reference run: the calibrate deck sets `xtrtol=7` (442 against 722 CPU-seconds a run at slow_cold, side by side, failure note "Calibrate cost after the DAC rebuild"), the step bench runs at `reltol=2e-4` (failure note "Trial error against an unsettled level"), and the gain bench runs four phases of 80 ns in place of 200 ns. The failure note "CI time on two cores" gives what is left.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
