@@ -54,7 +54,36 @@ set num_threads=1
 option reltol=$&reltol
 set xtrtol=$&xtrtol
 save v(outp) v(outn) v(rst_n) v(done) v(vdd) i(vdd) v(xdut.cal) v(xdut.sign) v(xdut.m5) v(xdut.m4) v(xdut.m3) v(xdut.m2) v(xdut.m1) v(xdut.m0)
+
+* progress in 5 % steps of tstop, echoed between pauses
+* the pauses count time points, because stop when time > t would put a breakpoint at t. each resume
+* still changes the steps at the next source edge, which moved before_mv by up to 0.04 mv at typ and
+* the other figures by under 0.001 mv. a resume after the end starts a new run, so the loop resumes
+* only short of tstop
+let total = floor(tstop*1e9)
+let mark = tstop/20
+stop after 200
 tran 20p $&tstop 0 20p
+let now = time[length(time)-1]
+let last = 0
+while now < tstop*(1 - 1e-6) & now > last
+  if now >= mark
+    let ns = floor(now*1e9)
+    let percent = floor(100*now/tstop)
+    echo calibrate: $&ns of $&total ns ($&percent %)
+    let mark = (floor(20*now/tstop) + 1)*tstop/20
+  end
+  let points = ceil(length(time)*mark/now) + 1
+  delete all
+  if points < 1e6
+    stop after $&points
+  end
+  resume
+  let last = now
+  let now = time[length(time)-1]
+end
+delete all
+
 let cal = v(xdut.cal)
 let sign = v(xdut.sign)
 let m5 = v(xdut.m5)

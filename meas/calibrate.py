@@ -131,7 +131,7 @@ def measure_run(plot, lo_hz, vdd=None, drift_window=DRIFT_WINDOW):
     return figures, remarks, {"release": release, "done": done, "threshold": threshold}
 
 
-def plot_png(path, plot, marks, period):
+def plot_png(path, plot, marks, period, note=None):
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -161,7 +161,9 @@ def plot_png(path, plot, marks, period):
     done_axis.set_yticks([0, 1])
     done_axis.set_ylabel("done")
     lower.set_xlabel("time (ns)")
-    figure.tight_layout()
+    if note:
+        figure.text(0.99, 0.005, note, ha="right", va="bottom", fontsize=6, color="gray")
+    figure.tight_layout(rect=(0, 0.02, 1, 1) if note else None)
     figure.savefig(path, dpi=120)
     pyplot.close(figure)
 

@@ -81,7 +81,7 @@ def measure(corner, jobs):
     trip = search.Spread.of(trips, "latch trip points")
     shift = search.Spread.of(shifts, "mode shifts")
     population = search.draws(offset, trip, shift, noise_mv)
-    yield_pct, misses, _ = search.yield_run(population, dac, settling)
+    yield_pct, misses, outcomes = search.yield_run(population, dac, settling)
 
     figure("gain_model_db", model_db)
     figure("gain_transistor_db", transistor_db)
@@ -130,6 +130,8 @@ def measure(corner, jobs):
         "settling": vars(settling),
         "offset": vars(offset), "trip": vars(trip), "shift": vars(shift), "noise_mv": noise_mv,
         "gain_model_db": model_db, "gain_transistor_db": transistor_db,
+        "draws": [{"seed": draw.seed, "offset_mv": draw.offset_mv, "code": outcome.label,
+                   "residual_mv": outcome.residual_mv} for draw, outcome in zip(population, outcomes)],
     }
     (corner.folder / "model.json").write_text(json.dumps(parameters, indent=1))
     return results

@@ -1,0 +1,108 @@
+import csv
+import math
+import re
+from pathlib import Path
+
+CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
+SAMPLE = re.compile(r"^typ sample (\d+)$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: '{text}' is not finite")
+    return value
+
+
+class Values:
+    """spec rows from a signoff run's values.csv, and printed figures from its run folders"""
+
+    def __init__(self, root):
+        self.root = Path(root)
+        self.spec = self.root / "spec"
+        path = self.spec / "values.csv"
+        try:
+            with open(path, newline="") as handle:
+                rows = list(csv.DictReader(handle))
+        except OSError as error:
+            raise DatasheetError(f"{path}: {error.strerror or error}") from None
+        if not rows or not {"row", "where", "value", "netlist"} <= set(rows[0]):
+            raise DatasheetError(f"{path}: no rows, or not a signoff values table")
+        self.rows = {}
+        for line, row in enumerate(rows, start=2):
+            where = f"{path}:{line}"
+            self.rows.setdefault(row["row"], {})[row["where"]] = (number(row["value"], where), row["netlist"])
+        self.logs = {}
+
+    def row(self, name):
+        if name not in self.rows:
+            raise DatasheetError(f"values.csv has no row {name}")
+        return self.rows[name]
+
+    def at(self, name, corner):
+        if "." in name:
+            bench, figure = name.split(".", 1)
+            return self.printed(bench, corner, figure)
+        entries = self.row(name)
+        if corner not in entries:
+            raise DatasheetError(f"row {name} has no value at {corner}")
+        return entries[corner][0]
+
+    def netlist(self, name):
+        kinds = {kind for _, kind in self.row(name).values()}
+        if len(kinds) != 1:
+            raise DatasheetError(f"row {name} mixes netlists {sorted(kinds)}")
+        return kinds.pop()
+
+    def corners(self, name, corners=CORNERS):
+        return {corner: self.at(name, corner) for corner in corners}
+
+    def samples(self, name):
+        result = {}
+        for where, (value, _) in self.row(name).items():
+            match = SAMPLE.match(where)
+            if match:
+                result[int(match.group(1))] = value
+        if not result:
+            raise DatasheetError(f"row {name} has no mismatch samples")
+        return result
+
+    def folder(self, bench, corner):
+        folder = self.spec / bench / corner
+        if not folder.is_dir():
+            raise DatasheetError(f"no run folder {folder}")
+        return folder
+
+    def printed(self, bench, corner, figure):
+        key = (bench, corner)
+        if key not in self.logs:
+            folder = self.folder(bench, corner)
+            paths = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
+            if not paths:
+                raise DatasheetError(f"{folder}: no run.log, post.log or command.log")
+            figures = {}
+            for path in paths:
+                try:
+                    lines = path.read_text(errors="replace").splitlines()
+                except OSError as error:
+                    raise DatasheetError(f"{path}: {error.strerror or error}") from None
+                for line in lines:
+                    match = FIGURE.match(line)
+                    if match:
+                        try:
+                            figures[match.group(1)] = float(match.group(2))
+                        except ValueError:
+                            continue
+            self.logs[key] = (folder, figures)
+        path, figures = self.logs[key]
+        if figure not in figures:
+            raise DatasheetError(f"{path}: no figure {figure}")
+        return number(figures[figure], f"{path}: {figure}")

@@ -15,6 +15,7 @@ A command prints nothing on standard output unless every figure it owes could be
 | `python3 -m meas.noise --f1 1e4 --f2 1e6` | `noise.raw` | vn_mvrms |
 | `python3 -m meas.loop rx cal` | `rx_v.raw`, `rx_i.raw`, `cal_v.raw`, `cal_i.raw` | pm_rx_deg, fu_rx_mhz, pm_cal_deg, fu_cal_mhz |
 | `python3 -m meas.startup` | `startup.raw` | ready_us |
+| `python3 -m meas.progress --log LOG -- COMMAND` | the lines that a deck echoes into LOG while COMMAND runs | each progress line (`calibrate: 185 of 740 ns (25 %)`) as it appears, and COMMAND's exit status |
 
 Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is used. `meas.calibrate` and `meas.step` also take `--vdd` (used when `v(vdd)` is not saved, default `SIGNOFF_VDD`). `meas.calibrate` takes `--png FILE` and `--drift-ns` (default 105.3, R_F C_F). `meas.step` takes `--files` for its two records, `--strobe-ns` (default 40) and `--settled-ns` (default 160). `meas.loop` takes `--forward`, `--return` and `--probe` for the probe's node and source names (default `fwd`, `ret` and `vprobe`). A loop given as `STEM:NAME` is read from `STEM_v.raw` and `STEM_i.raw` and printed as `pm_NAME_deg`, and `--worst NAME=A,B` also prints `pm_NAME_deg` as the smaller margin of loops A and B. `meas.startup` takes `--hold-us` (default 2), `--ramp-end-us`, `--bias` for the bias node's vector and `--bias-min-v` (default 0.15).
 
