@@ -4,6 +4,7 @@ import numpy as np
 
 from datasheet.values import CORNERS, DatasheetError
 from meas import calibrate, loop, raw
+from meas.cli import LO_HZ
 from meas.signals import MeasureError
 
 COLOURS = {"typ": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green"}
@@ -31,10 +32,10 @@ def save(figure, path, label):
 def calibration(path, folder, label):
     try:
         plot = raw.load(folder / "calibrate.raw")
-        _, _, marks = calibrate.measure_run(plot, 2.44e9)
+        _, _, marks = calibrate.measure_run(plot, LO_HZ)
     except (MeasureError, raw.RawError) as error:
         raise DatasheetError(f"calibration plot: {error}") from None
-    calibrate.plot_png(path, plot, marks, 1 / 2.44e9, note=label)
+    calibrate.plot_png(path, plot, marks, 1 / LO_HZ, note=label)
 
 
 def loop_gain(folder, stem):

@@ -4,6 +4,8 @@ tune-null is the I channel of a zero-IF 2.44 GHz IEEE 802.15.4 receiver front en
 
 Every device is sg13_lv MOS, cap_cmim or rppd, at 1.2 V (1.08 to 1.32 V) from -40 to 85 C. The search logic is SystemVerilog, simulated inside ngspice through d_cosim and Verilator, with kit buffer cells at the boundary.
 
+The datasheet (`doc/datasheet.rst`) gives the ports, the two modes, the calibration sequence, the operating conditions and the electrical characteristics over corners and samples, with the main curves, the supply current by block and the area.
+
 ```
           ┌────────┐ rfqp ┌────────────┐ vgp ┌─────────────────────┐ outp
  rfp ─────┤ rf_cap ├──────┤ mixer_quad ├─────┤ tia                 ├───────┬──── outp
@@ -21,11 +23,11 @@ Every device is sg13_lv MOS, cap_cmim or rppd, at 1.2 V (1.08 to 1.32 V) from -4
 
 ## Results
 
-mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (CI run on commit 0783808, see "CI time") at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. The model rows come from the behavioural model, set against its own transistor run at each corner, and the logic rows from the RTL and the routed logic. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every transistor row, because not every cell is drawn.
+mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (CI run on commit fc300ee, see "CI time") at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. The model rows come from the behavioural model, set against its own transistor run at each corner, and the logic rows from the RTL and the routed logic. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every transistor row, because not every cell is drawn.
 
 | figure | limit | worst | range | status |
 |---|---|---|---|---|
-| residual offset after trim | -25 to 25 mV | -3.12 mV (slow_hot) | -3.12 to -2.75 mV, 1.71 to 3.07 mV before trim | met |
+| residual offset after trim | -25 to 25 mV | -3.12 mV (slow_hot) | -3.12 to -2.75 mV, 1.72 to 3.07 mV before trim | met |
 | residual offset, 10 mismatch samples | -25 to 25 mV | -6.24 mV (sample 8) | -6.24 to 3.37 mV, -69.2 to 106.9 mV before trim | met |
 | offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 6.76 mV (sample 10) | 2.87 to 4.07 mV over corners, 0.10 to 6.76 mV in the samples | met |
 | residual at the MSB boundary, slow_cold, untrimmed +252.5 and -248.9 mV | -25 to 25 mV (project rows) | +3.86 mV | +3.86 and -0.48 mV, codes -28 and +28 | met |
@@ -57,37 +59,37 @@ mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted ne
 | setup slack, worse of the slow and fast Liberty corners, 5 % derate | 0 ns | 2.095 ns (slow) | 2.095 and 2.580 ns | met |
 | hold slack, worse of the two corners | 0 ns | 0.131 ns (fast) | 0.131 and 0.311 ns | met |
 
-![calibration at typ](doc/calibrate_typ.png)
+![calibration at typ](doc/datasheet_calibration.png)
 
-The plot is the calibration transient at typ with the extracted core, written by `make calibrate` on this revision and copied into `doc/`. The untrimmed offset is near zero, so the search tries every bit and ends at code 0; the half unit then moves the output by half a step.
+The plot is the calibration transient at typ with the extracted core, written by `make datasheet` from the CI run on fc300ee. The untrimmed offset is small and positive, so the search takes the negative sign, tries every bit and ends at code 0; the half unit then moves the output by half a step.
 
 Outside CI, `make crossed` runs the short benches at four crossings of process, supply, temperature and passives, and the loop and step benches also at each crossing moved to 1.08 V and 85 C ("Crossed corners" in `doc/`). `make rfamp` runs the self-mixing cases at typ at a tighter solver tolerance ("Self-mixing cases"). Both record misses as well as passes; the misses at the crossings are in the pending list.
 
 ### Model
 
-The model bench (`model/`, bench `model`) runs its own block simulations at the corner and then the model. The gain part solves one side of the running quad over one LO period, with each switch's conductance taken from its gate waveform, rf_cap and the RF-node capacitance in series with the 200 ohm source, R_F at the corner and the loop's finite gain. The search part runs the search logic over 200 fixed-seed draws with the measured DAC steps, the calibration loop's settling and tracking tail, the latch's trip-point spread and noise, the untrimmed offset formed as the OTA's input offset times the running LO's noise gain plus the current offsets through R_F, and the mode shift. The latch noise is an estimate from `.noise`. The figures below are from the model bench in the CI run on 0783808.
+The model bench (`model/`, bench `model`) runs its own block simulations at the corner and then the model. The gain part solves one side of the running quad over one LO period, with each switch's conductance taken from its gate waveform, rf_cap and the RF-node capacitance in series with the 200 ohm source, R_F at the corner and the loop's finite gain. The search part runs the search logic over 200 fixed-seed draws with the measured DAC steps, the calibration loop's settling and tracking tail, the latch's trip-point spread and noise, the untrimmed offset formed as the OTA's input offset times the running LO's noise gain plus the current offsets through R_F, and the mode shift. The latch noise is an estimate from `.noise`. The figures below are from the model bench in the CI run on fc300ee.
 
 | corner | R_F | R_on | noise gain | gain, model | gain, transistors (4 x 40 ns) | error | untrimmed offset, sigma | trip point, sigma | yield | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2701 ohm | 34.1 ohm | 20.9 | 21.91 dB | 21.77 dB | 0.13 dB | 33.9 mV | 2.42 mV | 100 % | 4.1 min |
-| slow_hot | 2992 ohm | 50.3 ohm | 20.1 | 21.81 dB | 21.62 dB | 0.19 dB | 32.3 mV | 2.41 mV | 100 % | 3.9 min |
-| slow_cold | 2941 ohm | 47.4 ohm | 20.0 | 21.92 dB | 21.79 dB | 0.13 dB | 29.9 mV | 2.15 mV | 100 % | 3.9 min |
-| fast_cold | 2419 ohm | 25.3 ohm | 20.1 | 21.53 dB | 21.42 dB | 0.11 dB | 32.5 mV | 2.44 mV | 100 % | 4.0 min |
+| typ | 2701 ohm | 34.1 ohm | 20.9 | 21.91 dB | 21.77 dB | 0.13 dB | 33.9 mV | 2.42 mV | 100 % | 6.2 min |
+| slow_hot | 2992 ohm | 50.3 ohm | 20.1 | 21.81 dB | 21.62 dB | 0.19 dB | 32.3 mV | 2.41 mV | 100 % | 6.1 min |
+| slow_cold | 2941 ohm | 47.4 ohm | 20.0 | 21.92 dB | 21.79 dB | 0.13 dB | 29.9 mV | 2.15 mV | 100 % | 6.2 min |
+| fast_cold | 2419 ohm | 25.3 ohm | 20.1 | 21.53 dB | 21.42 dB | 0.11 dB | 32.5 mV | 2.44 mV | 100 % | 6.6 min |
 
-The model also predicts the residuals of the 10 transistor mismatch samples from their offsets before trim, with the parameters of the same run at typ (`make model-compare`). It ends at the same code as the transistors in every sample, and its residuals are within 1.95 mV of theirs.
+The model also predicts the residuals of the 10 transistor mismatch samples from their offsets before trim, with the parameters of the same run at typ (`make model-compare`). It ends at the same code as the transistors in every sample, and its residuals are within 1.92 mV of theirs.
 
 | sample | before trim | model residual | transistor residual |
 |---|---|---|---|
-| 1 | -36.74 mV | -2.03 mV | -2.79 mV |
-| 2 | 2.91 mV | -2.19 mV | -2.52 mV |
-| 3 | -3.89 mV | 1.05 mV | 0.81 mV |
-| 4 | 19.01 mV | 3.99 mV | 3.37 mV |
+| 1 | -36.76 mV | -2.05 mV | -2.79 mV |
+| 2 | 2.89 mV | -2.20 mV | -2.52 mV |
+| 3 | -3.87 mV | 1.07 mV | 0.81 mV |
+| 4 | 19.00 mV | 3.98 mV | 3.37 mV |
 | 5 | -16.98 mV | -2.11 mV | -1.71 mV |
-| 6 | 106.87 mV | 2.58 mV | 2.87 mV |
-| 7 | -33.03 mV | 1.68 mV | 1.61 mV |
-| 8 | 0.80 mV | -4.29 mV | -6.24 mV |
-| 9 | -69.21 mV | -4.75 mV | -4.18 mV |
-| 10 | -18.81 mV | -3.94 mV | -4.43 mV |
+| 6 | 106.85 mV | 2.56 mV | 2.87 mV |
+| 7 | -33.07 mV | 1.64 mV | 1.61 mV |
+| 8 | 0.77 mV | -4.32 mV | -6.24 mV |
+| 9 | -69.23 mV | -4.76 mV | -4.18 mV |
+| 10 | -18.83 mV | -3.96 mV | -4.43 mV |
 
 ### Logic
 
@@ -95,7 +97,7 @@ The model also predicts the residuals of the 10 transistor mismatch samples from
 
 ### Drawn cells
 
-mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run on 0783808.
+mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run on fc300ee.
 
 | cell | area | wiring | row | extracted, four corners |
 |---|---|---|---|---|
@@ -109,7 +111,7 @@ The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 
 
 ### CI time
 
-The CI run on 0783808 took 31 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 212.1 CPU-minutes in all; `.ci/run` prints both at its end. On a 2-core machine the same work would take about 106 minutes, under CI's 120-minute limit with little to spare. An earlier run of the same benches on f79981b, whose two planted circuit faults still broke their benches rather than failing their rows, printed 241.0 CPU-minutes in 35 minutes on the same machine, so the total varies by about 10 % between runs. The run before this revision's changes took 292.1 CPU-minutes, and this revision added the model at four corners (3.9 to 4.1 CPU-minutes a corner), the planted DAC fault that reruns the model at four corners, and the logic and its flow (about 3). Three changes made the room, each checked against a tighter reference run: the calibrate deck sets `xtrtol=7` (442 against 722 CPU-seconds a run at slow_cold, side by side, failure note "Calibrate cost after the DAC rebuild"), the step bench runs at `reltol=2e-4` (failure note "Trial error against an unsettled level"), and the gain bench runs four phases of 80 ns in place of 200 ns. The failure note "CI time on two cores" gives what is left.
+The CI run on fc300ee took 47 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 305.1 CPU-minutes in all; `.ci/run` prints both at its end. The CI run on 0783808, with the same simulations, took 212.1 CPU-minutes in 31 minutes on the same machine, and one on f79981b 241.0 CPU-minutes. The model bench, whose code did not change between them, printed 3.9 to 4.1 CPU-minutes a corner in the run on 0783808 and 6.1 to 6.6 in the run on fc300ee, and the calibrate deck at typ took 534 CPU-seconds without the progress pauses and 518 with them, side by side after that run. The total therefore moves with the machine's speed on the day, by up to 45 %. On 8 cores CI ends well within its 120 minutes. On a 2-core machine the run on fc300ee would take about 153 minutes, over the limit, and the one on 0783808 about 106. The calibrate deck's `xtrtol=7` (failure note "Calibrate cost after the DAC rebuild"), the step bench's `reltol=2e-4` (failure note "Trial error against an unsettled level") and the gain bench's four phases of 80 ns made the room for the model and the logic, and the failure note "CI time on two cores" gives what is left. The next saving must come from the calibrate runs.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -119,10 +121,12 @@ Two commands do all the set-up on a fresh machine from a clone:
 
 | command | what it does |
 |---|---|
-| `make calibrate` | the main job: installs the Python packages, builds the d_cosim library, calibrates the whole channel at typ, prints the offset before and after, the code and the time, and writes `build/calibrate_typ.png` |
+| `make calibrate` | the main job: installs the Python packages, builds the d_cosim library, calibrates the whole channel at typ, prints its progress every 5 % of the simulated 740 ns, then the offset before and after, the code and the time, and writes `build/calibrate_typ.png` |
 | `make test` | installs and builds the same, then runs the measurement tests (`python3 -m pytest -q tests`) |
 
-`make gds` draws mixer_quad, ota and cmfb into `build/gds/`, `make extracted` writes their extracted netlists with the parallel fingers merged (`build/extracted/`), and `make layout-png` renders the pictures in `doc/`. `make signoff` runs the whole sign-off, as CI does. `make sizing` writes the gm/ID tables that the device sizes come from (`build/sizing/gmid_<corner>.csv`), and `make benches` runs gain, hd3, noise, startup, loop and modes at one corner (`CORNER=slow_cold`). `make crossed` and `make rfamp` run the recorded cases outside CI. `make model` runs the model bench at one corner (`MODEL_CORNER=typ`), and `make model-compare` sets the model's residuals beside those of the mismatch samples in a full run's `spec/values.csv`. `make logic-bench` runs the search bench and the reset test, and `make flow` the stock flow (`logic/README.md`).
+`make gds` draws mixer_quad, ota and cmfb into `build/gds/`, `make extracted` writes their extracted netlists with the parallel fingers merged (`build/extracted/`), and `make layout-png` renders the pictures in `doc/`. `make signoff` runs the whole sign-off, as CI does. `make sizing` writes the gm/ID tables that the device sizes come from (`build/sizing/gmid_<corner>.csv`), and `make benches` runs gain, hd3, noise, startup, loop and modes at one corner (`CORNER=slow_cold`). `make crossed` and `make rfamp` run the recorded cases outside CI. `make model` runs the model bench at one corner (`MODEL_CORNER=typ`), and `make model-compare` sets the model's residuals beside those of the mismatch samples in a full run's `spec/values.csv`. `make logic-bench` runs the search bench and the reset test, and `make flow` the stock flow (`logic/README.md`). `make datasheet` writes the datasheet's plots and tables into `doc/` from a whole sign-off run in `build/` (or in `DATASHEET_BUILD`), after one more calibrate run at typ with a 0 V source in each block's supply, which takes about 7 CPU-minutes.
+
+`make calibrate` took 7 minutes 15 seconds (432 CPU-seconds, one ngspice thread) on the 8-core Intel Xeon at 2.00 GHz of the CI runs, while other runs loaded the machine.
 
 The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with its stock flow at `$FLOW_HOME`, the ihp-sg13g2 kit under `$PDK_ROOT`, and `$PYTHON_EXE`, a Python with KLayout's `klayout` module, into which the build installs gdstk from the package index. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -148,11 +152,12 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Veril
 | `rtl/` | `sar_trim.sv` and its d_cosim wrapper |
 | `logic/` | the search testbench, the reset test, the flow's configuration, SDC and scripts |
 | `model/` | the behavioural model, its command bench and the block runs that feed it |
+| `datasheet/` | the generator of the datasheet's plots and tables, the supply-by-block run and the area estimate |
 | `benches/` | ngspice decks: calibrate, step, step_op, gain, hd3, loop, modes, noise, startup, `include/` with the pieces they share, and `model/` with the model's block runs |
 | `meas/` | measurement code that the benches run on their raw files |
 | `sizing/` | the gm/ID sweep |
 | `layout/` | `draw.py`, which draws the three cells from the kit's PCells, and its requirements |
 | `extract/` | `merge.py`, which merges the parallel fingers of Magic's extracted netlists |
 | `signoff/` | the sign-off configurations (the channel and the three drawn cells), the copies of the locked limits, the pending list, and `crossed/` for the crossed corners |
-| `doc/` | the design review table, the crossed corners and self-mixing results, and one note for each design failure met |
+| `doc/` | the datasheet with its generated tables and plots, the design review table, the crossed corners and self-mixing results, and one note for each design failure met |
 | `tests/` | measurement tests, their cases, and `faults/` with the planted faults |
