@@ -111,7 +111,7 @@ The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 
 
 ### CI time
 
-The CI run on fc300ee took 47 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 305.1 CPU-minutes in all; `.ci/run` prints both at its end. The CI run on 0783808, with the same simulations, took 212.1 CPU-minutes in 31 minutes on the same machine, and one on f79981b 241.0 CPU-minutes. The model bench, whose code did not change between them, printed 3.9 to 4.1 CPU-minutes a corner in the run on 0783808 and 6.1 to 6.6 in the run on fc300ee, and the calibrate deck at typ took 534 CPU-seconds without the progress pauses and 518 with them, side by side after that run. The total therefore moves with the machine's speed on the day, by up to 45 %. On 8 cores CI ends well within its 120 minutes. On a 2-core machine the run on fc300ee would take about 153 minutes, over the limit, and the one on 0783808 about 106. The calibrate deck's `xtrtol=7` (failure note "Calibrate cost after the DAC rebuild"), the step bench's `reltol=2e-4` (failure note "Trial error against an unsettled level") and the gain bench's four phases of 80 ns made the room for the model and the logic, and the failure note "CI time on two cores" gives what is left. The next saving must come from the calibrate runs.
+The CI run on fc300ee took 47 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 305.1 CPU-minutes in all; `.ci/run` prints both at its end. A second whole run on 7a2ce43, which changes only the docs and the datasheet's generator, gave the same figures in 272.6 CPU-minutes and 41 minutes, with the model bench at 5.3 to 5.5 CPU-minutes a corner. The CI run on 0783808, with the same simulations, took 212.1 CPU-minutes in 31 minutes on the same machine, and one on f79981b 241.0 CPU-minutes. The model bench, whose code did not change between them, printed 3.9 to 4.1 CPU-minutes a corner in the run on 0783808 and 6.1 to 6.6 in the run on fc300ee, and the calibrate deck at typ took 534 CPU-seconds without the progress pauses and 518 with them, side by side after that run. The total therefore moves with the machine's speed on the day, by up to 45 %. On 8 cores CI ends well within its 120 minutes. On a 2-core machine the run on fc300ee would take about 153 minutes, over the limit, and the one on 0783808 about 106. The calibrate deck's `xtrtol=7` (failure note "Calibrate cost after the DAC rebuild"), the step bench's `reltol=2e-4` (failure note "Trial error against an unsettled level") and the gain bench's four phases of 80 ns made the room for the model and the logic, and the failure note "CI time on two cores" gives what is left. The next saving must come from the calibrate runs.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
