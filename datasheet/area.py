@@ -10,6 +10,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from datasheet import netlist
 from datasheet.values import DatasheetError, Values, number
 
 PROGRAM = "datasheet.area"
@@ -125,19 +126,14 @@ def evaluate(text, scope, where):
 
 
 def statements(path):
-    lines = []
-    for raw_line in Path(path).read_text().splitlines():
-        line = raw_line.split(" $", 1)[0].split(" ;", 1)[0].split("\t$", 1)[0].split("\t;", 1)[0]
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise AreaError(f"{path}: continuation line before any statement")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
+    result = []
+    for statement in netlist.statements(Path(path).read_text().splitlines()):
+        text = statement.text.strip()
+        if text.startswith("+"):
+            raise AreaError(f"{path}: continuation line before any statement")
+        if text and not text.startswith("*"):
+            result.append(text)
+    return result
 
 
 def split_parameters(tokens, where):

@@ -1,5 +1,3 @@
-import json
-
 import numpy as np
 
 from datasheet.values import CORNERS, DatasheetError
@@ -95,26 +93,15 @@ def gain_hd3(path, values, label):
     save(figure, path, label)
 
 
-def residuals(folder):
-    try:
-        draws = json.loads((folder / "model.json").read_text())["draws"]
-        values = np.array([float(draw["residual_mv"]) for draw in draws])
-    except (OSError, KeyError, TypeError, ValueError) as error:
-        raise DatasheetError(f"{folder}: model draws: {error}") from None
-    if len(values) == 0 or not np.all(np.isfinite(values)):
-        raise DatasheetError(f"{folder}: model draws empty or not finite")
-    return values
-
-
-def histogram(path, folders, label):
+def histogram(path, values, label):
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(7, 3))
     bins = np.arange(-27, 27.5, 1.0)
     for corner in CORNERS:
-        values = residuals(folders[corner])
-        inside = np.mean(np.abs(values) <= 25) * 100
-        axis.hist(values, bins=bins, histtype="step", color=COLOURS[corner],
-                  label=f"{corner}, {len(values)} draws, {inside:.1f} % within 25 mV")
+        residuals = np.array(values.draws(corner))
+        inside = np.mean(np.abs(residuals) <= 25) * 100
+        axis.hist(residuals, bins=bins, histtype="step", color=COLOURS[corner],
+                  label=f"{corner}, {len(residuals)} draws, {inside:.1f} % within 25 mV")
     for limit in (-25, 25):
         axis.axvline(limit, color="tab:red", linewidth=0.8, linestyle="--")
     axis.set_xlabel("residual offset after trim, model (mV)")

@@ -9,11 +9,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from datasheet.netlist import statements
 from meas import raw
 from meas.calibrate import WINDOW_PERIODS
 from meas.cli import LO_HZ
 from meas.raw import RawError
 from meas.signals import MeasureError, mean_over_periods
+from model.spice import figures
 
 PROGRAM = "datasheet.supply"
 LEVELS = ("tune_null", "channel", "channel_open", "tia")
@@ -35,23 +37,6 @@ class SupplyError(RuntimeError):
 
 
 @dataclass
-class Statement:
-    first: int
-    last: int
-    text: str
-    comment: str = ""
-
-    @property
-    def tokens(self):
-        return re.sub(r"\s*=\s*", "=", self.text).split()
-
-    @property
-    def keyword(self):
-        tokens = self.tokens
-        return tokens[0].lower() if tokens else ""
-
-
-@dataclass
 class Subcircuit:
     name: str
     ports: list
@@ -68,28 +53,6 @@ class Block:
     @property
     def source(self):
         return "v" + self.node
-
-
-def split_comment(line):
-    match = re.search(r";|\s\$\s|//", line)
-    if match is None:
-        return line.rstrip("\n"), ""
-    return line[:match.start()], line[match.start():].rstrip("\n")
-
-
-def statements(lines):
-    result = []
-    for index, line in enumerate(lines):
-        text, comment = split_comment(line)
-        stripped = text.strip()
-        if stripped.startswith("+") and result and not result[-1].text.lstrip().startswith("*"):
-            previous = result[-1]
-            previous.text = f"{previous.text.rstrip()} {stripped[1:].strip()}"
-            previous.comment = " ".join(part for part in (previous.comment, comment) if part)
-            previous.last = index
-            continue
-        result.append(Statement(index, index, text, comment))
-    return result
 
 
 def instance_parts(statement):
@@ -329,17 +292,13 @@ def reference_idd(run_folder):
     logs = [run_folder / name for name in ("post.log", "run.log") if (run_folder / name).is_file()]
     if not logs:
         raise SupplyError(f"no post.log or run.log in {run_folder}")
-    values = [value for log in logs
-              for value in re.findall(r"^idd_ma = (\S+)\s*$", log.read_text(errors="replace"), re.MULTILINE)]
+    values = [found["idd_ma"] for found in (figures(log.read_text(errors="replace")) for log in logs)
+              if "idd_ma" in found]
     if len(values) != 1:
-        raise SupplyError(f"{run_folder} holds {len(values)} idd_ma lines, exactly one is needed")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise SupplyError(f"{run_folder}: idd_ma reads '{values[0]}'")
-    if not value > 0:
-        raise SupplyError(f"{run_folder}: idd_ma reads {value}")
-    return value * 1e-3
+        raise SupplyError(f"{run_folder} holds idd_ma in {len(values)} logs, exactly one is needed")
+    if not values[0] > 0:
+        raise SupplyError(f"{run_folder}: idd_ma reads {values[0]}")
+    return values[0] * 1e-3
 
 
 def simulate(folder, deck, log):

@@ -1,7 +1,5 @@
-import json
 import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 from datasheet.values import CORNERS, DatasheetError
 
@@ -126,26 +124,17 @@ def within(spec, values):
 
 
 def dac_range(values, corner):
-    path = values.folder("model", corner) / "model.json"
+    data, path = values.model(corner)
     try:
-        bits = json.loads(path.read_text())["dac"]["bits"]
-        return min(abs(sum(float(step) for step in steps)) for steps in bits.values())
-    except (OSError, KeyError, TypeError, ValueError, AttributeError) as error:
+        return min(abs(sum(float(step) for step in steps)) for steps in data["dac"]["bits"].values())
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise DatasheetError(f"{path}: DAC steps: {error}") from None
-
-
-def draws(values, corner):
-    path = values.folder("model", corner) / "model.json"
-    try:
-        return [float(draw["residual_mv"]) for draw in json.loads(path.read_text())["draws"]]
-    except (OSError, KeyError, TypeError, ValueError) as error:
-        raise DatasheetError(f"{path}: draws: {error}") from None
 
 
 def gather(values, line, spec):
     if line.key == "draws":
         return {f"{corner} draw {index}": value for corner in CORNERS
-                for index, value in enumerate(draws(values, corner))}
+                for index, value in enumerate(values.draws(corner))}
     if line.key == "range":
         return {corner: dac_range(values, corner) for corner in CORNERS}
     if line.scope == "samples":

@@ -1,11 +1,13 @@
 import csv
+import json
 import math
 import re
 from pathlib import Path
 
+from model.spice import figures
+
 CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
 SAMPLE = re.compile(r"^typ sample (\d+)$")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class DatasheetError(RuntimeError):
@@ -88,21 +90,31 @@ class Values:
             paths = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
             if not paths:
                 raise DatasheetError(f"{folder}: no run.log, post.log or command.log")
-            figures = {}
+            found = {}
             for path in paths:
                 try:
-                    lines = path.read_text(errors="replace").splitlines()
+                    found.update(figures(path.read_text(errors="replace")))
                 except OSError as error:
                     raise DatasheetError(f"{path}: {error.strerror or error}") from None
-                for line in lines:
-                    match = FIGURE.match(line)
-                    if match:
-                        try:
-                            figures[match.group(1)] = float(match.group(2))
-                        except ValueError:
-                            continue
-            self.logs[key] = (folder, figures)
-        path, figures = self.logs[key]
-        if figure not in figures:
+            self.logs[key] = (folder, found)
+        path, found = self.logs[key]
+        if figure not in found:
             raise DatasheetError(f"{path}: no figure {figure}")
-        return number(figures[figure], f"{path}: {figure}")
+        return number(found[figure], f"{path}: {figure}")
+
+    def model(self, corner):
+        path = self.folder("model", corner) / "model.json"
+        try:
+            return json.loads(path.read_text()), path
+        except (OSError, ValueError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+
+    def draws(self, corner):
+        data, path = self.model(corner)
+        try:
+            residuals = [number(draw["residual_mv"], f"{path}: draw") for draw in data["draws"]]
+        except (KeyError, TypeError) as error:
+            raise DatasheetError(f"{path}: no draws ({error})") from None
+        if not residuals:
+            raise DatasheetError(f"{path}: no draws")
+        return residuals

@@ -209,7 +209,7 @@ rf_cap and mixer_quad have no supply pin. lvl_shift sinks its current from the v
 Area
 ----
 
-mixer_quad, ota and cmfb are drawn, and their areas are the cell boundaries that ``signoff`` measured in the CI run on fc300ee. The logic's area is its standard-cell area after the flow. Every other cell is not drawn yet, and its area is an estimate from the areas of its devices.
+mixer_quad, ota and cmfb are drawn, and their areas are the cell boundaries that ``signoff`` measured in the CI run on fc300ee. The logic's area is its standard-cell area after the flow. Every other cell is not drawn yet, and its area is an estimate. The active area of its MOS devices and the bodies of its resistors are scaled by the ratio of drawn area to the same device area in the three drawn cells, and its MIM plates are added as squares of the kit's largest MIM device with their Metal5 enclosure. The last column gives each cell's figures.
 
 .. include:: datasheet_tables.rst
    :start-after: .. start area

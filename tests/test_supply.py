@@ -123,7 +123,7 @@ def test_missing_run_folder_fails(tmp_path):
 
 def test_run_folder_without_figure_fails(tmp_path):
     (tmp_path / "run.log").write_text("idd_ma = \n")
-    with pytest.raises(supply.SupplyError, match="0 idd_ma lines"):
+    with pytest.raises(supply.SupplyError, match="idd_ma in 0 logs"):
         supply.reference_idd(tmp_path)
 
 
