@@ -14,7 +14,9 @@ calibrate: tune_null with the sar in d_cosim, lo running, rf terminated
 .param tclock=6n
 .param trelease=17n
 .param tstop=740n
+.param tmax=20p
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 
 * reltol 5e-3 halves the time points; against a reltol 1e-4 run the residual moved by under 0.5 mv.
 * make rfamp runs at 1e-3, since at 5e-3 a 94 mv tone leaves about 1 mv of solver noise on the output
@@ -63,7 +65,7 @@ save v(outp) v(outn) v(rst_n) v(done) v(vdd) i(vdd) v(xdut.cal) v(xdut.sign) v(x
 let total = floor(tstop*1e9)
 let mark = tstop/20
 stop after 200
-tran 20p $&tstop 0 20p
+tran $&tmax $&tstop 0 $&tmax
 let now = time[length(time)-1]
 let last = 0
 while now < tstop*(1 - 1e-6) & now > last

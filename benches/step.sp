@@ -8,8 +8,10 @@ step: msb step of the trim dac from code 0 in each sign, calibration mode, lo ru
 .param tsign=10n
 .param tstep=60n
 .param tstop=225n
+.param tmax=20p
 .param negative=0
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 
 vdd vdd 0 {vdd}
 
@@ -65,7 +67,7 @@ foreach polarity 0 1
   alterparam negative=$polarity
   reset
   option reltol=$&reltol
-  tran 20p $&tstop 0 20p
+  tran $&tmax $&tstop 0 $&tmax
   write step_{$polarity}.raw v(outp) v(outn) v(vdd) v(sign) v(m5) v(m4) v(m3) v(m2) v(m1) v(m0)
 end
 .endc
