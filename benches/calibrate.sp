@@ -62,6 +62,10 @@ save v(outp) v(outn) v(rst_n) v(done) v(vdd) i(vdd) v(xdut.cal) v(xdut.sign) v(x
 * still changes the steps at the next source edge, which moved before_mv by up to 0.04 mv at typ and
 * the other figures by under 0.001 mv. a resume after the end starts a new run, so the loop resumes
 * only short of tstop
+* the first pause logs "too many iterations without convergence". it is the stale code of the
+* operating point's first newton attempt, which gmin stepping then solved: with uic the same pause
+* logs "pause requested", and a 12 ns run paused at 50, 200 or 400 points took the same 616 points
+* and 2283 iterations as one without a pause
 let total = floor(tstop*1e9)
 let mark = tstop/20
 stop after 200

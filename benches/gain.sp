@@ -10,9 +10,11 @@ gain: dc conversion gain of the channel in calibration mode, rf tone at the lo f
 .param tstop=80n
 .param tsave=50n
 .param tmax=12p
+.param reltol=1e-3
 .csparam tstop={tstop}
 .csparam tsave={tsave}
 .csparam tmax={tmax}
+.csparam reltol={reltol}
 
 vdd vdd 0 {vdd}
 
@@ -42,6 +44,7 @@ save v(outp) v(outn)
 foreach angle 0 90 180 270
   alterparam phase=$angle
   reset
+  option reltol=$&reltol
   tran $&tmax $&tstop $&tsave $&tmax
   write gain_{$angle}.raw v(outp) v(outn)
 end
