@@ -368,38 +368,42 @@ def estimate(build, netlists, lef, config=CONFIG, top=TOP, drawn=DRAWN):
     for cell in drawn:
         if devices[cell].active <= 0 or rest[cell] <= 0:
             raise AreaError(f"{cell}: no MOS or resistor area to scale from")
-    factor = sum(rest.values()) / sum(devices[cell].active for cell in drawn)
-    spread = ", ".join(f"{cell} {rest[cell] / devices[cell].active:.1f}" for cell in drawn)
+    ratios = {cell: rest[cell] / devices[cell].active for cell in drawn}
+    low, high = min(ratios.values()), max(ratios.values())
+    spread = ", ".join(f"{cell} {ratios[cell]:.2f}" for cell in drawn)
 
     rows = []
     for cell in leaves:
         if cell in measured:
             area, verdict = measured[cell]
-            rows.append((cell, counts[cell], area, "drawn", f"{cell}.area_um2 of its signoff run ({verdict})"))
+            rows.append((cell, counts[cell], area, area, "drawn", f"{cell}.area_um2 of its signoff run ({verdict})"))
             continue
         parts = devices[cell]
         terms = []
         if parts.active:
-            terms.append(f"{factor:.2f} x {parts.active:.1f} um2 of MOS and resistor")
+            terms.append(f"{low:.2f} to {high:.2f} x {parts.active:.1f} um2 of MOS and resistor")
         if parts.mim_plate:
             terms.append(f"{parts.mim:.0f} um2 for {parts.mim_plate:.0f} um2 of MIM plate")
         if parts.kit_cells:
             terms.append(f"{parts.kit_cells:.1f} um2 of kit cells")
         if not terms:
             raise AreaError(f"{cell} has no devices")
-        rows.append((cell, counts[cell], factor * parts.active + parts.mim + parts.kit_cells, "estimated",
+        fixed = parts.mim + parts.kit_cells
+        rows.append((cell, counts[cell], low * parts.active + fixed, high * parts.active + fixed, "estimated",
                      "estimate from the schematic: " + ", plus ".join(terms)))
     for model in sorted(counts):
         if model in netlist.kit_sizes:
-            rows.append((model, counts[model], netlist.kit_sizes[model], "kit", f"LEF SIZE of {model}"))
-    rows.append((LOGIC, 1, logic_area(build), "flow",
+            size = netlist.kit_sizes[model]
+            rows.append((model, counts[model], size, size, "kit", f"LEF SIZE of {model}"))
+    flow = logic_area(build)
+    rows.append((LOGIC, 1, flow, flow, "flow",
                  "standard-cell area of the routed logic (flow.area_um2), without the block's margin"))
 
     notes = [
         "Estimated cells are not drawn. A MOS device counts with its active area, the finger width times "
         f"the gates and the kit's {END_DIFFUSION} um of end and {INNER_DIFFUSION} um of inner diffusion, "
-        f"and a resistor with its body. Their sum is scaled by {factor:.2f}, the drawn area of "
-        f"{', '.join(drawn)} less their MIM over their own such area ({spread}).",
+        f"and a resistor with its body. Their sum is scaled by the lowest and the highest ratio of drawn area "
+        f"less MIM to such area in {', '.join(drawn)} ({spread}), which gives each estimate as a range.",
         f"A MIM capacitor takes its plate split into equal square devices of at most {MIM_MAX_AREA:.0f} um2, "
         f"the kit's largest, each with {MIM_ENCLOSURE} um of Metal5 around it. Nothing is placed under a MIM, "
         "so the MIM and MOS areas add.",
@@ -412,19 +416,22 @@ def write_csv(path, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cell", "instances", "each_um2", "area_um2", "source", "method"])
-        for cell, instances, each, source, method in rows:
-            writer.writerow([cell, f"{instances:g}", f"{each:.1f}", f"{instances * each:.1f}", source, method])
+        writer.writerow(["cell", "instances", "low_each_um2", "high_each_um2", "low_um2", "high_um2", "source",
+                         "method"])
+        for cell, instances, low, high, source, method in rows:
+            writer.writerow([cell, f"{instances:g}", f"{low:.1f}", f"{high:.1f}", f"{instances * low:.1f}",
+                             f"{instances * high:.1f}", source, method])
 
 
 def table(rows):
-    lines = [f"{'cell':<14} {'instances':>9} {'each um2':>10} {'area um2':>10}  source"]
-    total = 0.0
-    for cell, instances, each, source, _ in rows:
-        total += instances * each
-        lines.append(f"{cell:<14} {instances:>9g} {each:>10.1f} {instances * each:>10.1f}  {source}")
-    lines.append(f"{'total':<14} {'':>9} {'':>10} {total:>10.1f}")
-    return lines, total
+    lines = [f"{'cell':<14} {'instances':>9} {'low um2':>10} {'high um2':>10}  source"]
+    low_total = high_total = 0.0
+    for cell, instances, low, high, source, _ in rows:
+        low_total += instances * low
+        high_total += instances * high
+        lines.append(f"{cell:<14} {instances:>9g} {instances * low:>10.1f} {instances * high:>10.1f}  {source}")
+    lines.append(f"{'total':<14} {'':>9} {low_total:>10.1f} {high_total:>10.1f}")
+    return lines, (low_total, high_total)
 
 
 def main(argv=None):

@@ -69,7 +69,17 @@ def loops(path, folders, label):
     save(figure, path, label)
 
 
-def gain_hd3(path, values, label):
+def bounds(specs, key):
+    spec = specs.get(key)
+    if spec is None:
+        raise DatasheetError(f"no spec row {key} for a plot's limit lines")
+    found = [float(spec[side]) for side in ("min", "max") if spec.get(side) is not None]
+    if not found:
+        raise DatasheetError(f"spec row {key} has no limit to draw")
+    return found
+
+
+def gain_hd3(path, values, label, specs):
     plt = pyplot()
     figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3))
     positions = np.arange(len(CORNERS))
@@ -77,32 +87,40 @@ def gain_hd3(path, values, label):
     models = [values.at("model.gain_model_db", corner) for corner in CORNERS]
     left.plot(positions, gains, "o", color="tab:blue", label="transistors, extracted core")
     left.plot(positions, models, "x", color="tab:orange", label="model")
-    for limit in (18, 24):
+    gain_limits = bounds(specs, "gain")
+    for limit in gain_limits:
         left.axhline(limit, color="tab:red", linewidth=0.8, linestyle="--")
-    left.set_ylim(17, 25)
+    left.set_ylim(min(gain_limits + gains + models) - 1, max(gain_limits + gains + models) + 1)
     left.set_ylabel("DC conversion gain (dB)")
     left.legend(fontsize=7, loc="lower center")
     hd3 = [values.at("hd3", corner) for corner in CORNERS]
+    hd3_limits = bounds(specs, "hd3")
     right.plot(positions, hd3, "o", color="tab:blue")
-    right.axhline(-45, color="tab:red", linewidth=0.8, linestyle="--")
-    right.set_ylim(-100, -40)
-    right.set_ylabel("HD3 at 600 mVpp, 1 MHz (dBc)")
+    for limit in hd3_limits:
+        right.axhline(limit, color="tab:red", linewidth=0.8, linestyle="--")
+    right.set_ylim(min(hd3_limits + hd3) - 10, max(hd3_limits + hd3) + 5)
+    swing, = bounds(specs, "hd3_swing")
+    right.set_ylabel(f"HD3 at {swing:g} mVpp, 1 MHz (dBc)")
     for axis in (left, right):
         axis.set_xticks(positions, CORNERS, fontsize=7)
         axis.set_xlim(-0.5, len(CORNERS) - 0.5)
     save(figure, path, label)
 
 
-def histogram(path, values, label):
+def histogram(path, values, label, specs):
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(7, 3))
-    bins = np.arange(-27, 27.5, 1.0)
+    window = bounds(specs, "offset")
+    if len(window) != 2:
+        raise DatasheetError("spec row offset needs both limits for the histogram")
+    low, high = window
+    bins = np.arange(np.floor(low) - 2, np.ceil(high) + 2.5, 1.0)
     for corner in CORNERS:
         residuals = np.array(values.draws(corner))
-        inside = np.mean(np.abs(residuals) <= 25) * 100
+        inside = np.mean((residuals >= low) & (residuals <= high)) * 100
         axis.hist(residuals, bins=bins, histtype="step", color=COLOURS[corner],
-                  label=f"{corner}, {len(residuals)} draws, {inside:.1f} % within 25 mV")
-    for limit in (-25, 25):
+                  label=f"{corner}, {len(residuals)} draws, {inside:.1f} % within {low:g} to {high:g} mV")
+    for limit in (low, high):
         axis.axvline(limit, color="tab:red", linewidth=0.8, linestyle="--")
     axis.set_xlabel("residual offset after trim, model (mV)")
     axis.set_ylabel("draws")

@@ -27,9 +27,15 @@ def number(text, where):
 class Values:
     """spec rows from a signoff run's values.csv, and printed figures from its run folders"""
 
-    def __init__(self, root):
+    def __init__(self, root, table=True):
         self.root = Path(root)
         self.spec = self.root / "spec"
+        self.rows = {}
+        self.logs = {}
+        if not table:
+            if not self.spec.is_dir():
+                raise DatasheetError(f"no run folder {self.spec}")
+            return
         path = self.spec / "values.csv"
         try:
             with open(path, newline="") as handle:
@@ -38,11 +44,9 @@ class Values:
             raise DatasheetError(f"{path}: {error.strerror or error}") from None
         if not rows or not {"row", "where", "value", "netlist"} <= set(rows[0]):
             raise DatasheetError(f"{path}: no rows, or not a signoff values table")
-        self.rows = {}
         for line, row in enumerate(rows, start=2):
             where = f"{path}:{line}"
             self.rows.setdefault(row["row"], {})[row["where"]] = (number(row["value"], where), row["netlist"])
-        self.logs = {}
 
     def row(self, name):
         if name not in self.rows:
@@ -83,24 +87,51 @@ class Values:
             raise DatasheetError(f"no run folder {folder}")
         return folder
 
-    def printed(self, bench, corner, figure):
-        key = (bench, corner)
-        if key not in self.logs:
-            folder = self.folder(bench, corner)
+    def at_folder(self, bench, corner, settings):
+        """run folder of a row's `at` case, named CORNER_KEY_VALUE..."""
+        parent = self.spec / bench
+        for folder in sorted(parent.glob(f"{corner}_*")):
+            words = folder.name[len(corner) + 1:].split("_")
+            if len(words) % 2:
+                continue
+            found = dict(zip(words[::2], words[1::2]))
+            try:
+                if found.keys() == settings.keys() and all(
+                        math.isclose(float(found[key]), float(value)) for key, value in settings.items()):
+                    return folder
+            except ValueError:
+                continue
+        wanted = ", ".join(f"{key}={value}" for key, value in settings.items())
+        raise DatasheetError(f"no run folder of {bench} at {corner} with {wanted} in {parent}")
+
+    def logs_of(self, folder):
+        folder = Path(folder)
+        if folder not in self.logs:
             paths = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
             if not paths:
                 raise DatasheetError(f"{folder}: no run.log, post.log or command.log")
-            found = {}
+            found, text = {}, []
             for path in paths:
                 try:
-                    found.update(figures(path.read_text(errors="replace")))
+                    content = path.read_text(errors="replace")
                 except OSError as error:
                     raise DatasheetError(f"{path}: {error.strerror or error}") from None
-            self.logs[key] = (folder, found)
-        path, found = self.logs[key]
+                found.update(figures(content))
+                text.append(content)
+            self.logs[folder] = (found, "\n".join(text))
+        return self.logs[folder]
+
+    def printed_in(self, folder, figure):
+        found, _ = self.logs_of(folder)
         if figure not in found:
-            raise DatasheetError(f"{path}: no figure {figure}")
-        return number(found[figure], f"{path}: {figure}")
+            raise DatasheetError(f"{folder}: no figure {figure}")
+        return number(found[figure], f"{folder}: {figure}")
+
+    def printed(self, bench, corner, figure):
+        return self.printed_in(self.folder(bench, corner), figure)
+
+    def log_text(self, bench, corner):
+        return self.logs_of(self.folder(bench, corner))[1]
 
     def model(self, corner):
         path = self.folder("model", corner) / "model.json"

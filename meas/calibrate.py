@@ -82,6 +82,14 @@ def drift(time, differential, period, window):
     return float(np.ptp(moving_average(time, differential, period, instants)))
 
 
+def output_common_mode(plot, lo_hz, periods=WINDOW_PERIODS):
+    time = plot.scale
+    if plot.has("v(cal)") and plot.vector("v(cal)")[-1] > supply(plot, None) / 2:
+        raise MeasureError("the run ends in calibration mode, not in receive")
+    level = (plot.vector("v(outp)") + plot.vector("v(outn)")) / 2
+    return mean_over_periods(time, level, time[-1], 1 / lo_hz, periods)
+
+
 def measure_run(plot, lo_hz, vdd=None, drift_window=DRIFT_WINDOW):
     period = 1 / lo_hz
     time = plot.scale
@@ -147,11 +155,17 @@ def plot_png(path, plot, marks, period, note=None):
     figure, (upper, lower) = pyplot.subplots(2, 1, sharex=True, figsize=(7, 4.5), height_ratios=(2, 1))
     instants = np.linspace(plot.scale[0] + period, plot.scale[-1], 4000)
     average = moving_average(plot.scale, differential, period, instants)
-    upper.plot(time, differential, color="lightsteelblue", linewidth=0.4, label="outp - outn")
-    upper.plot(instants * 1e9, average, color="tab:blue", linewidth=1.0, label="LO-period average")
-    upper.legend(loc="upper right", fontsize="small")
+
+    # the raw trace is drawn over the average, faint, so that its lo ripple shows where the two overlap
+    upper.plot(instants * 1e9, average, color="tab:blue", linewidth=1.2, label="LO-period average")
+    upper.plot(time, differential, color="tab:orange", alpha=0.5, linewidth=0.4, label="outp - outn, raw")
+    upper.legend(loc="lower right", fontsize="small")
     upper.axhline(0, color="gray", linewidth=0.5)
-    upper.axvline(marks["release"] * 1e9, color="gray", linestyle="--", linewidth=0.8)
+    release = marks["release"] * 1e9
+    for axis in (upper, lower):
+        axis.axvline(release, color="gray", linestyle="--", linewidth=0.8)
+    upper.annotate("rst_n released", (release, 0.5), xycoords=("data", "axes fraction"), xytext=(4, 0),
+                   textcoords="offset points", fontsize="small", color="gray", rotation=90, va="center")
     upper.set_ylabel("outp - outn (mV)")
     lower.step(time, code, where="post", label="code")
     lower.set_ylabel("code")

@@ -14,12 +14,18 @@ $(BUILD)/layout.stamp: layout/requirements.txt
 	mkdir -p $(BUILD)
 	touch $@
 
+# the kit's pcell library writes and removes <tempdir>/<module>_pre.py while it loads, so every
+# drawing process gets its own temp folder to keep parallel cells and other builds apart
+LAYOUT_TMP := $(BUILD)/tmp
+
 $(BUILD)/gds/%.gds: layout/draw.py $(BUILD)/layout.stamp
-	$(LAYOUT_PYTHON) layout/draw.py $(BUILD)/gds $*
+	mkdir -p $(LAYOUT_TMP)/$*
+	TMPDIR=$(LAYOUT_TMP)/$* $(LAYOUT_PYTHON) layout/draw.py $(BUILD)/gds $*
 
 # pictures for doc/, written from the gds
 layout-png: gds
-	$(LAYOUT_PYTHON) layout/draw.py --png doc $(BUILD)/gds $(LAYOUT_CELLS)
+	mkdir -p $(LAYOUT_TMP)/png
+	TMPDIR=$(LAYOUT_TMP)/png $(LAYOUT_PYTHON) layout/draw.py --png doc $(BUILD)/gds $(LAYOUT_CELLS)
 
 # magic's netlist with parallel fingers merged, which the channel's benches simulate
 EXTRACTED := $(addprefix $(BUILD)/extracted/,$(addsuffix .merged.spice,$(LAYOUT_CELLS)))

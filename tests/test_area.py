@@ -17,12 +17,13 @@ def run(build=CASE / "run", netlists=NETLISTS):
 
 def test_known_areas_and_counts():
     rows, notes = run()
-    table = {cell: (instances, each, source) for cell, instances, each, source, _ in rows}
+    table = {cell: (instances, low, source) for cell, instances, low, high, source, _ in rows}
+    assert all(low == high for _, _, low, high, _, _ in rows)
 
     # drawn: 166.64 um2 less a 10 um mim with 0.6 um around it, over 2 fingers of 2 um by 0.5 um
     # with 0.34 um at each end and 0.38 um between them, gives 41.2 / 4.12 = 10
     assert table["drawn"] == (1, 166.64, "drawn")
-    assert "by 10.00" in notes[0]
+    assert "drawn 10.00" in notes[0]
 
     # est: 10 x (4 um x 1.18 um x 2 + 1 um x 10 um x 2 segments) plus two mim devices of 5000 um2
     # and one of 400 um2, each 0.6 um larger on every side
@@ -34,7 +35,7 @@ def test_known_areas_and_counts():
     assert table["sg13g2_buf_1"] == (3, pytest.approx(1.92 * 3.78), "kit")
     assert table["sar_trim"] == (1, 50.0, "flow")
     assert "sg13g2_inv_1" not in table
-    assert area.table(rows)[1] == pytest.approx(22410.68, abs=0.01)
+    assert area.table(rows)[1] == pytest.approx((22410.68, 22410.68), abs=0.01)
 
 
 def test_csv_and_command(tmp_path):
@@ -50,7 +51,8 @@ def test_csv_and_command(tmp_path):
         written = list(csv.DictReader(handle))
     assert [row["cell"] for row in written] == ["drawn", "est", "sg13g2_buf_1", "sar_trim"]
     est = written[1]
-    assert float(est["area_um2"]) == pytest.approx(2 * float(est["each_um2"]), abs=0.1)
+    assert float(est["low_um2"]) == pytest.approx(2 * float(est["low_each_um2"]), abs=0.1)
+    assert float(est["high_um2"]) == pytest.approx(2 * float(est["high_each_um2"]), abs=0.1)
     assert est["method"].startswith("estimate from the schematic")
 
 
@@ -95,3 +97,28 @@ def test_garbled_netlists_fail(tmp_path):
             run(netlists=netlists(old, new))
     with pytest.raises(AreaError, match="not instantiated under top: est"):
         run(netlists=netlists("xe a b vdd vss est", "", "top.spice"))
+
+
+def test_two_drawn_cells_give_a_range(tmp_path):
+    # drawn2 holds the same nmos as drawn and no mim in 82.4 um2, a ratio of 20 against drawn's 10
+    shutil.copytree(CASE, tmp_path / "case")
+    case = tmp_path / "case"
+    (case / "spice" / "drawn2.spice").write_text(
+        ".subckt drawn2 a b vss\nxm1 a b vss vss sg13_lv_nmos w=4u l=0.5u ng=2\n.ends drawn2\n")
+    top = case / "spice" / "top.spice"
+    top.write_text(top.read_text().replace("xd a b vss drawn\n", "xd a b vss drawn\nxd2 a b vss drawn2\n"))
+    (case / "cells.toml").write_text('[library]\ncells = ["drawn", "drawn2", "est"]\n')
+    report = case / "run" / "signoff" / "drawn2" / "report.json"
+    report.parent.mkdir()
+    report.write_text('{"verdict": "PASS", "figures": {"drawn2.area_um2": 82.4}}')
+
+    for order in (("drawn", "drawn2"), ("drawn2", "drawn")):
+        rows, notes = area.estimate(case / "run", sorted((case / "spice").glob("*.spice")), case / "cells.lef",
+                                    case / "cells.toml", top="top", drawn=order)
+        table = {cell: (low, high) for cell, _, low, high, _, _ in rows}
+        fixed = 2 * (5000 ** 0.5 + 1.2) ** 2 + 21.2 ** 2
+        assert table["est"] == (pytest.approx(10 * 29.44 + fixed), pytest.approx(20 * 29.44 + fixed))
+        assert table["drawn2"] == (82.4, 82.4)
+        assert "10.00 to 20.00 x 29.4 um2" in dict((row[0], row[5]) for row in rows)["est"]
+        low, high = area.table(rows)[1]
+        assert high - low == pytest.approx(2 * 10 * 29.44)

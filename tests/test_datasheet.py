@@ -71,3 +71,51 @@ def test_status_in_both_orders():
 def test_cell_uses_a_true_minus():
     assert tables.cell(-3.123, 2) == "\u22123.12"
     assert tables.cell(16632.4, 0) == "16,632"
+
+
+def test_whole_run_end_to_end(tmp_path):
+    from conftest import ROOT, run_module
+    from datasheet import readme
+    from whole_run import build
+
+    signoff_run, integration = build(tmp_path / "build")
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    original = (ROOT / "README.md").read_text()
+    readme_path = tmp_path / "README.md"
+    readme_path.write_text(original)
+    supply = tmp_path / "supply.csv"
+    supply.write_text("block,instances,current_ma\nlo_buf,xlop xlon,1.33\nota,xota,2.05\n")
+    area = tmp_path / "area.csv"
+    area.write_text("cell,instances,low_each_um2,high_each_um2,low_um2,high_um2,source,method\n"
+                    "ota,1,16632.4,16632.4,16632.4,16632.4,drawn,its run\n"
+                    "bias,1,9000,19000,9000,19000,estimated,from the schematic\n")
+    arguments = ["--build", signoff_run.parents[1], "--label", "CI run on abc1234", "--supply", supply,
+                 "--area", area, "--integration", integration, "--integration-label", "run on def5678",
+                 "--doc", doc, "--readme", readme_path]
+    result = run_module("datasheet", *arguments)
+    assert result.returncode == 0, result.stderr
+
+    written = (doc / "datasheet_tables.rst").read_text()
+    for name in ("characteristics", "integration", "logic", "supply", "area"):
+        assert f".. start {name}" in written and f".. end {name}" in written
+    assert "``make integration`` (run on def5678)" in written
+    assert "16,632" in written and "9,000 to 19,000" in written and "26,000 to 36,000" in written
+    for plot in ("calibration", "gain_hd3", "loop", "model"):
+        assert (doc / f"datasheet_{plot}.png").stat().st_size > 1000
+
+    new = readme_path.read_text()
+    head, tail = original.split(readme.BEGIN)[0], original.split(readme.END)[1]
+    assert new.startswith(head) and new.endswith(tail)
+    assert "from the CI run on abc1234" in new
+    assert "| residual offset after trim | -25 to 25 mV | -3.12 mV (slow_hot) |" in new
+
+    # a missing integration run leaves every file as it was
+    shutil.rmtree(integration / "spec" / "baseband" / "slow_cold")
+    readme_path.write_text(original)
+    (doc / "datasheet_tables.rst").write_text("kept\n")
+    result = run_module("datasheet", *arguments)
+    assert result.returncode == 1
+    assert "no run folder" in result.stderr
+    assert readme_path.read_text() == original
+    assert (doc / "datasheet_tables.rst").read_text() == "kept\n"

@@ -25,6 +25,10 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the two modes, the calibrat
 
 mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (CI run on commit fc300ee, see "CI time") at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. The model rows come from the behavioural model, set against its own transistor run at each corner, and the logic rows from the RTL and the routed logic. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every transistor row, because not every cell is drawn.
 
+<!-- results table: written by make datasheet, edit datasheet/readme.py instead -->
+
+The table is written by `make datasheet` (`python3 -m datasheet`) from the CI run on fc300ee, the run behind the datasheet's tables.
+
 | figure | limit | worst | range | status |
 |---|---|---|---|---|
 | residual offset after trim | -25 to 25 mV | -3.12 mV (slow_hot) | -3.12 to -2.75 mV, 1.72 to 3.07 mV before trim | met |
@@ -58,6 +62,8 @@ mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted ne
 | routing and antenna violations after the stock flow | 0 | 0 | one run | met |
 | setup slack, worse of the slow and fast Liberty corners, 5 % derate | 0 ns | 2.095 ns (slow) | 2.095 and 2.580 ns | met |
 | hold slack, worse of the two corners | 0 ns | 0.131 ns (fast) | 0.131 and 0.311 ns | met |
+
+<!-- end of the results table -->
 
 ![calibration at typ](doc/datasheet_calibration.png)
 
