@@ -167,12 +167,33 @@ The tables are written by ``make datasheet`` from one whole run of ``signoff run
 
 Two rows are not met. The project's row on the MSB trial error misses 2.5 mV at slow_hot and stays on the pending list with three recorded attempts; the residual offset, which it feeds, meets its limit at every corner and in every sample. The output noise misses the stretch goal of 0.3 mVrms. It is an estimate from ``.noise`` with the switches biased on, because ngspice has no periodic noise analysis.
 
+Integration
+-----------
+
+The figures that an integrator needs beside the characteristics come from three short benches of their own (``signoff/integration/integration.toml``), which ``make integration`` runs at the four corners outside CI and ``make datasheet`` runs before it writes the tables. The three benches take about 2 CPU-minutes a corner, two thirds of it in rf_pins. The output common mode comes from the calibrate runs of the sign-off run above.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. start integration
+   :end-before: .. end integration
+
+**RF input.** The rf_pins bench drives rfp and rfn in receive, with the LO running and code 0, from the 200 ohm differential source with a 10 mV tone at 2.44 GHz. The pin voltage and the current through each source resistor are transformed at the LO frequency over the last 40 whole LO periods of a 40 ns run. At slow_cold a window that ends 10 ns earlier reads the impedance 1.3 % higher, so the figures hold to about 1 %. A tone exactly at the LO frequency falls on its own image, so the pin voltage is a direct term in the current plus an image term in its conjugate. The bench runs the tone at two phases 90 deg apart, and ``meas.pins`` solves for both. The direct term is the impedance that a signal a little off the LO frequency sees, and the table gives it as a magnitude and angle and as a series resistance and capacitance. The image term is given for a tone that sits exactly on the LO. The figures are for one channel, and rf_cap's 3 pF on each side is most of the capacitance.
+
+**LO and clock pins.** Each pin is driven as in the operating conditions, through 50 ohm with 30 ps edges. The load is given as the capacitance at the fundamental (the fundamental of the pin current over that of the pin voltage) and as the charge drawn from the source in one period. The LO figures come from the rf_pins runs and hold for either mode, because each LO pin drives only its lo_buf. The clk_pin bench drives clk_buf with the StrongArm as the strobe's load, once with the strobe running, as during the search, and once with it stopped, as after ``done``.
+
+**Output.** The baseband bench holds the switches on in one phase, in receive at code 0, and drives a differential current into the virtual grounds. The transimpedance and the receive bandwidth come from an AC sweep with the channel filter's input as the load, and the output impedance from a test current at the outputs with the load removed. The largest output swing is the differential swing at which the third harmonic of the static transfer (a DC sweep of the same current) reaches the HD3 limit of the characteristics. It is a static figure, so it leaves out the loop gain that the TIA loses toward 1 MHz, where the HD3 bench reads far below the limit at 600 mVpp. The output common mode is the mean of outp and outn over the last 40 LO periods of each calibrate run, in receive after calibration with the LO running.
+
+**Clock.** The search has been simulated with a 20 MHz clock only, in every run so far. No other clock frequency has been run, so none is given.
+
+**Power-down.** This revision has no power-down. The channel draws its supply current whenever vdd is present, and ``rst_n`` held low keeps it in calibration mode, not off.
+
+**Q channel.** The Q channel shares nothing with the I channel. It is an identical instance with its own bias, clock buffer, trim DAC and search logic, driven by the quadrature LO.
+
 Curves
 ------
 
 .. figure:: datasheet_calibration.png
 
-   Calibration at typ, reset released just after a delayed clock edge, extracted core. The upper trace is the differential output and its average over an LO period, the lower the signed code and ``done``.
+   Calibration at typ, reset released just after a delayed clock edge (the dashed line), extracted core. The upper plot holds the differential output's average over an LO period and, faint on top of it, the raw output. The LO ripple of about a millivolt cannot be seen at this scale, so the inset shows both over the last ten LO periods. The lower plot holds the signed code and ``done``.
 
 .. figure:: datasheet_gain_hd3.png
 
@@ -209,7 +230,7 @@ rf_cap and mixer_quad have no supply pin. lvl_shift sinks its current from the v
 Area
 ----
 
-mixer_quad, ota and cmfb are drawn, and their areas are the cell boundaries that ``signoff`` measured in the CI run on fc300ee. The logic's area is its standard-cell area after the flow. Every other cell is not drawn yet, and its area is an estimate. The active area of its MOS devices and the bodies of its resistors are scaled by the ratio of drawn area to the same device area in the three drawn cells, and its MIM plates are added as squares of the kit's largest MIM device with their Metal5 enclosure. The last column gives each cell's figures.
+mixer_quad, ota and cmfb are drawn, and their areas are the cell boundaries that ``signoff`` measured in the CI run on fc300ee. The logic's area is its standard-cell area after the flow. Every other cell is not drawn yet, and its area is an estimate. The active area of its MOS devices and the bodies of its resistors are scaled by the ratio of drawn area (less MIM) to the same device area in each of the three drawn cells, which spans about 4.8 to 11.2 over the three, so each estimate is a range from the lowest ratio to the highest. Its MIM plates are added as squares of the kit's largest MIM device with their Metal5 enclosure. Estimates and the total are rounded to two significant digits. The last column gives each cell's figures.
 
 .. include:: datasheet_tables.rst
    :start-after: .. start area

@@ -156,10 +156,20 @@ def plot_png(path, plot, marks, period, note=None):
     instants = np.linspace(plot.scale[0] + period, plot.scale[-1], 4000)
     average = moving_average(plot.scale, differential, period, instants)
 
-    # the raw trace is drawn over the average, faint, so that its lo ripple shows where the two overlap
+    # the lo ripple is about a millivolt on a 300 mv scale, so the raw trace is drawn faint over the
+    # average and again in an inset of the last ten lo periods, where it can be told apart
     upper.plot(instants * 1e9, average, color="tab:blue", linewidth=1.2, label="LO-period average")
     upper.plot(time, differential, color="tab:orange", alpha=0.5, linewidth=0.4, label="outp - outn, raw")
-    upper.legend(loc="lower right", fontsize="small")
+    upper.legend(loc="lower left", fontsize="small")
+    inset = upper.inset_axes((0.56, 0.1, 0.4, 0.38))
+    start = plot.scale[-1] - 10 * period
+    shown = plot.scale >= start
+    inset_instants = np.linspace(start, plot.scale[-1], 400)
+    inset.plot(inset_instants * 1e9, moving_average(plot.scale, differential, period, inset_instants),
+               color="tab:blue", linewidth=1.2)
+    inset.plot(time[shown], differential[shown], color="tab:orange", alpha=0.7, linewidth=0.6)
+    inset.set_title("last ten LO periods (mV against ns)", fontsize="x-small")
+    inset.tick_params(labelsize="x-small")
     upper.axhline(0, color="gray", linewidth=0.5)
     release = marks["release"] * 1e9
     for axis in (upper, lower):

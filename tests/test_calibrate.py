@@ -243,3 +243,22 @@ def test_truncated_raw_fails(bench, tmp_path):
     assert result.returncode != 0
     assert "truncated" in result.stderr
     assert result.stdout == ""
+
+
+def test_output_common_mode():
+    from meas import raw
+    from meas.calibrate import output_common_mode
+    from meas.signals import MeasureError
+
+    for shift in (0.0, -0.1):
+        vectors = _run(catchup=25e-9)
+        vectors["v(outp)"] = vectors["v(outp)"] + shift
+        vectors["v(outn)"] = vectors["v(outn)"] + shift
+        plot = raw.Plot("case", "", "tran", "real", [(name, "") for name in vectors],
+                        np.array(list(vectors.values())))
+        assert output_common_mode(plot, LO_HZ) == pytest.approx(0.6 + shift, abs=1e-6)
+
+    vectors["v(cal)"] = np.full_like(vectors["time"], VDD)
+    plot = raw.Plot("case", "", "tran", "real", [(name, "") for name in vectors], np.array(list(vectors.values())))
+    with pytest.raises(MeasureError, match="calibration mode"):
+        output_common_mode(plot, LO_HZ)

@@ -119,3 +119,37 @@ def test_whole_run_end_to_end(tmp_path):
     assert "no run folder" in result.stderr
     assert readme_path.read_text() == original
     assert (doc / "datasheet_tables.rst").read_text() == "kept\n"
+
+
+def test_integration_figures(tmp_path):
+    import math
+
+    from datasheet import integration
+
+    assert integration.series_capacitance(-50.0) == pytest.approx(1e12 / (2 * math.pi * 2.44e9 * 50), rel=1e-9)
+    assert integration.series_capacitance(-100.0) == pytest.approx(integration.series_capacitance(-50.0) / 2)
+    with pytest.raises(DatasheetError, match="not capacitive"):
+        integration.series_capacitance(12.0)
+
+    line = integration.LINES[5]
+    assert line.figures == ("lop_c_ff", "lon_c_ff")
+    for first, second in ((38.3, 41.7), (41.7, 38.3)):
+        folder = tmp_path / f"{first}" / "spec" / "rf_pins" / "typ"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"lop_c_ff = {first}\nlon_c_ff = {second}\n")
+        assert integration.figure(Values(tmp_path / f"{first}", table=False), line, "typ") == 41.7
+
+    (folder / "post.log").write_text("lop_c_ff = 38.3\n")
+    with pytest.raises(DatasheetError, match="no figure lon_c_ff"):
+        integration.figure(Values(tmp_path / "41.7", table=False), line, "typ")
+    with pytest.raises(DatasheetError, match="no run folder"):
+        Values(tmp_path / "none", table=False)
+
+
+def test_output_common_mode_needs_its_raw_file(tmp_path):
+    from datasheet import integration
+
+    (tmp_path / "spec" / "calibrate" / "typ").mkdir(parents=True)
+    (tmp_path / "spec" / "calibrate" / "typ" / "calibrate.raw").write_text("Title: cut short\n")
+    with pytest.raises(DatasheetError, match="output common mode"):
+        integration.common_mode(Values(tmp_path, table=False), "typ")

@@ -15,7 +15,12 @@ A command prints nothing on standard output unless every figure it owes could be
 | `python3 -m meas.noise --f1 1e4 --f2 1e6` | `noise.raw` | vn_mvrms |
 | `python3 -m meas.loop rx cal` | `rx_v.raw`, `rx_i.raw`, `cal_v.raw`, `cal_i.raw` | pm_rx_deg, fu_rx_mhz, pm_cal_deg, fu_cal_mhz |
 | `python3 -m meas.startup` | `startup.raw` | ready_us |
+| `python3 -m meas.pins rf` | `rf_pins_0.raw`, `rf_pins_90.raw` | zin_r_ohm, zin_x_ohm, zin_mag_ohm, zin_deg, zin_image_ohm, lop_c_ff, lop_q_fc, lon_c_ff, lon_q_fc |
+| `python3 -m meas.pins clk` | `clk_pin_1.raw`, `clk_pin_0.raw` | clk_c_ff, clk_q_fc, clk_stopped_c_ff, clk_stopped_q_fc |
+| `python3 -m meas.baseband` | `baseband_dc.raw`, `baseband_zt.raw`, `baseband_zout.raw` | zt_kohm, bw_mhz, zout_ohm, swing_mvpp |
 | `python3 -m meas.progress --log LOG -- COMMAND` | the lines that a deck echoes into LOG while COMMAND runs | each progress line (`calibrate: 185 of 740 ns (25 %)`) as it appears, and COMMAND's exit status |
+
+`meas.pins` takes `--periods` (default 40) for the rf runs' window, `--rf-ohms` (default 100) for each RF source resistor, `--drive-ohms` (default 50) for the LO and clock sources and `--clk-hz` (default 20e6). `meas.baseband` takes `--hd3-dbc` (default -45) and `--zout-hz` (default 1e6).
 
 Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is used. `meas.calibrate` and `meas.step` also take `--vdd` (used when `v(vdd)` is not saved, default `SIGNOFF_VDD`). `meas.calibrate` takes `--png FILE` and `--drift-ns` (default 105.3, R_F C_F). `meas.step` takes `--files` for its two records, `--strobe-ns` (default 40) and `--settled-ns` (default 160). `meas.loop` takes `--forward`, `--return` and `--probe` for the probe's node and source names (default `fwd`, `ret` and `vprobe`). A loop given as `STEM:NAME` is read from `STEM_v.raw` and `STEM_i.raw` and printed as `pm_NAME_deg`, and `--worst NAME=A,B` also prints `pm_NAME_deg` as the smaller margin of loops A and B. `meas.startup` takes `--hold-us` (default 2), `--ramp-end-us`, `--bias` for the bias node's vector and `--bias-min-v` (default 0.15).
 
@@ -44,6 +49,15 @@ Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is 
 | pm_NAME_deg | phase margin of loop NAME, the smallest over all unity-gain crossings | deg |
 | fu_NAME_mhz | unity-gain frequency at that crossing | MHz |
 | ready_us | time from the end of the supply ramp until the bias node and the output common mode stay settled | us |
+| zin_r_ohm, zin_x_ohm | real part and reactance of the direct term of the differential impedance at rfp and rfn | ohm |
+| zin_mag_ohm, zin_deg | magnitude and angle of the same | ohm, deg |
+| zin_image_ohm | magnitude of the image term, seen only by a tone exactly at the LO frequency | ohm |
+| PIN_c_ff | fundamental of the pin current over that of the pin voltage, divided by 2 pi f | fF |
+| PIN_q_fc | charge drawn from the pin's source in one period, the integral of the positive part of its current | fC |
+| zt_kohm | magnitude of the differential transimpedance at the first point of the AC sweep | kohm |
+| bw_mhz | first frequency at which the transimpedance falls 3 dB below that, interpolated in log frequency | MHz |
+| zout_ohm | magnitude of the differential output voltage for a 1 A differential test current | ohm |
+| swing_mvpp | differential peak-to-peak output at which the static transfer's third harmonic reaches `--hd3-dbc` | mV |
 
 Logic levels (`rst_n`, `done`, `cal`, `sign`, `m5` to `m0`) are read against vdd/2, with vdd taken from the last point of `v(vdd)`. Edges are found by linear interpolation between time points.
 
@@ -68,6 +82,10 @@ Logic levels (`rst_n`, `done`, `cal`, `sign`, `m5` to `m0`) are read against vdd
 **Loop gain.** Each loop is broken by a probe placed in series with the loop (`vprobe fwd ret dc 0 ac 1`) and a current source into the return node (`iprobe 0 ret dc 0 ac 0`). The voltage-injection run is written to `NAME_v.raw`. In the current-injection run the two AC magnitudes are exchanged, and the result is written to `NAME_i.raw`. Both files hold `v(fwd)`, `v(ret)` and `i(vprobe)` at the same frequencies. The loop gain follows Tian's method (Tian, Visvanathan, Hantgan and Kundert, "Striving for small-signal stability"). T is the return ratio, so the closed loop goes as 1 / (1 + T) and T is real and positive at low frequency in a negative-feedback loop. A phase beyond 135 deg at the lowest frequency is reported as a sign error. The phase margin is 180 deg plus the unwrapped phase of T where |T| crosses 1. The crossing is interpolated in log frequency, and the worst of several crossings is taken. A loop whose |T| never crosses 1 in the sweep is an error.
 
 **Start-up.** The ramp ends where `v(vdd)` first reaches its last value within 0.01%, unless `--ramp-end-us` gives the time. The final value of the bias node (`v(xdut.xopen.xbias.nb)`) and of the output common mode ((outp + outn) / 2) is its mean over the hold window at the end of the run. Each signal is settled from the last time it enters a band of 1% of its final value or 5 mV, whichever is larger, and ready_us is the later of the two, counted from the ramp's end. A signal that is outside its band at the end of the run, or that enters it only inside the hold window, has not settled, and the command fails. A final bias voltage under `--bias-min-v` means that the constant-gm core never started, and is an error too.
+
+**Pin impedance.** A phasor is the Fourier coefficient at the drive frequency over whole periods that end at the last time point, computed with the same interpolated trapezoidal integral as the averages. The differential pin current is half the difference of the currents through the two source resistors. For a tone exactly at the LO frequency the switching quad gives V = Z I + Z_i conj(I), so the two runs with the tone 90 deg apart are solved for Z and Z_i. A direct term with a negative real part means that the current was read with the wrong sign, and is an error, as is a pin load that is not capacitive.
+
+**Static swing.** The DC sweep of differential current against outp - outn is sampled at 1024 points of a sine of each amplitude from 1/400 of the sweep's reach up to it, and transformed. The first amplitude at which the third harmonic reaches `--hd3-dbc` ends the search, interpolated in dB against the previous one. The swing is twice the fundamental there. The transfer must fall with rising current into vgp (the channel inverts), and a sweep that never reaches the limit is an error.
 
 **Worst case.** `worst(values, "max")`, `"min"` and `"abs"` return the largest value, the smallest value (a margin), or the value of largest magnitude with its sign.
 
