@@ -33,10 +33,10 @@ def run(command, log, cwd):
     return text
 
 
-def search_bench(folder):
+def search_bench(folder, rtl=RTL):
     build = folder / "verilator"
     run(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--top-module", "sar_trim_tb",
-         "--Mdir", str(build), "-j", "2", str(SEARCH_BENCH), str(RTL)], folder / "verilator.log", folder)
+         "--Mdir", str(build), "-j", "2", str(SEARCH_BENCH), str(rtl)], folder / "verilator.log", folder)
     text = run([str(build / "Vsar_trim_tb")], folder / "search.log", folder)
     figures = counts(text, ("failures", "checks"))
     if figures["checks"] == 0:
@@ -44,9 +44,9 @@ def search_bench(folder):
     return figures
 
 
-def reset_test(folder):
+def reset_test(folder, rtl=RTL):
     image = folder / "reset.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), str(RESET_BENCH), str(RTL)], folder / "iverilog.log", folder)
+    run(["iverilog", "-g2012", "-o", str(image), str(RESET_BENCH), str(rtl)], folder / "iverilog.log", folder)
     text = run(["vvp", "-n", str(image)], folder / "reset.log", folder)
     return counts(text, ("unknown_outputs",))
 
@@ -54,17 +54,21 @@ def reset_test(folder):
 def main():
     parser = argparse.ArgumentParser(prog="logic.bench", description="search bench and reset test of sar_trim")
     parser.add_argument("--dir", help="work folder, emptied first (default $SIGNOFF_DIR/logic, else build/logic_bench)")
+    parser.add_argument("--rtl", default=str(RTL), help="the module under test (default rtl/sar_trim.sv)")
     args = parser.parse_args()
     if args.dir is None:
         run_folder = os.environ.get("SIGNOFF_DIR")
         args.dir = str(Path(run_folder) / "logic") if run_folder else "build/logic_bench"
     folder = Path(args.dir).resolve()
+    rtl = Path(args.rtl).resolve()
     try:
+        if not rtl.is_file():
+            raise BenchError(f"{rtl} does not exist")
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        figures = search_bench(folder)
-        figures.update(reset_test(folder))
+        figures = search_bench(folder, rtl)
+        figures.update(reset_test(folder, rtl))
     except (BenchError, ReportError, OSError) as error:
         print(f"logic.bench: {error}", file=sys.stderr)
         return 1

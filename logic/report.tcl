@@ -6,6 +6,10 @@ read_spef $::env(LOGIC_RESULTS)/6_final.spef
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 
+# clock pin to output pins, clock tree included; cal is launched on the falling edge
+report_checks -to [all_outputs] -path_delay min_max -format end -group_path_count 20 -endpoint_path_count 1 -digits 4
+report_clock_latency -digits 4
+
 # layout checks once, with power and area at the typical corner
 if {[info exists ::env(LOGIC_DRC)]} {
   report_power -digits 4

@@ -5,6 +5,7 @@ module sar_trim_reset_tb;
   localparam real PERIOD = 50.0;
 
   logic clk = 1'b0;
+  logic running = 1'b0;
   logic rst_n;
   logic cmp = 1'bx;
   logic done, cal, strobe_en, sign;
@@ -21,7 +22,7 @@ module sar_trim_reset_tb;
       .mag      (mag)
   );
 
-  always #(PERIOD / 2) clk = ~clk;
+  always #(PERIOD / 2) if (running) clk = ~clk;
 
   int unknown_outputs = 0;
 
@@ -39,15 +40,30 @@ module sar_trim_reset_tb;
 
   // cmp stays unknown throughout, so the search takes unknowns in while it runs
   initial begin
+    // reset alone, before the clock has ever run
     #1 rst_n = 1'b0;
     #(2 * PERIOD);
-    count_unknown("after the first reset");
+    count_unknown("after the first reset, clock stopped");
+
+    running = 1'b1;
+    #(2 * PERIOD);
+    count_unknown("after the first reset, clock running");
 
     rst_n = 1'b1;
     #(4 * PERIOD);
     rst_n = 1'b0;
     #(2 * PERIOD);
-    count_unknown("after the second reset");
+    count_unknown("after the second reset, clock running");
+
+    // the clock stops high in mid-search, then the reset is asserted
+    rst_n = 1'b1;
+    #(4 * PERIOD);
+    wait (clk === 1'b1);
+    running = 1'b0;
+    #(PERIOD / 4);
+    rst_n = 1'b0;
+    #(2 * PERIOD);
+    count_unknown("after the third reset, clock stopped high");
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

@@ -9,6 +9,8 @@ module sar_trim_tb;
   localparam real LATCH_OFFSET_MV = 1.3;
   localparam int PHASES = 20;
   localparam int EDGES_TO_DONE = 9;
+  localparam int PERIODS_AFTER_DONE = 4;
+  localparam int ABORT_EDGES = 9;
   localparam int EDGE_LIMIT = 16;
   localparam int REPORT_LIMIT = 20;
 
@@ -71,6 +73,84 @@ module sar_trim_tb;
       if ((left_mv > 0.0) == code_sign) code_mag += weight;
     end
   endfunction
+
+  // reference model of the search, stepped on the edges of the logic clock
+  logic       model_done = 1'b0;
+  logic       model_cal = 1'b1;
+  logic       model_strobe_en = 1'b1;
+  logic       model_sign = 1'b0;
+  logic [5:0] model_mag = 6'd0;
+  int         model_edges = 0;
+
+  function automatic void reset_model();
+    model_done      = 1'b0;
+    model_cal       = 1'b1;
+    model_strobe_en = 1'b1;
+    model_sign      = 1'b0;
+    model_mag       = 6'd0;
+    model_edges     = 0;
+  endfunction
+
+  // The decision taken on an edge was made by the latch at the strobe before it, on the code
+  // that the previous edge left.
+  function automatic void step_model_rising();
+    logic decision;
+    int   bit_index;
+    decision = untrimmed_mv + dac_mv(model_sign, model_mag, model_done) + latch_offset_mv > 0.0;
+    model_edges++;
+    if (model_edges == 2) model_sign = decision;
+    else if (model_edges == 3) model_mag[5] = 1'b1;
+    else if (model_edges > 3 && model_edges <= EDGES_TO_DONE) begin
+      bit_index = EDGES_TO_DONE - model_edges;
+      if (decision != model_sign) model_mag[bit_index] = 1'b0;
+      if (bit_index > 0) model_mag[bit_index - 1] = 1'b1;
+      else begin
+        model_done      = 1'b1;
+        model_strobe_en = 1'b0;
+      end
+    end
+  endfunction
+
+  function automatic void step_model_falling();
+    if (model_done) model_cal = 1'b0;
+  endfunction
+
+  always @(negedge rst_n) reset_model();
+
+  // outputs against the model 1 ps after every edge of the logic clock
+  always @(posedge clk_dly or negedge clk_dly) begin
+    logic rising;
+    rising = clk_dly;
+    if (rst_n === 1'b1) begin
+      if (rising) step_model_rising();
+      else step_model_falling();
+    end
+    #1ps;
+    if (done === model_done && cal === model_cal && strobe_en === model_strobe_en &&
+        sign === model_sign && mag === model_mag)
+      check(1'b1, "");
+    else
+      check(1'b0, $sformatf("outputs %b %b %b %b %b, model %b %b %b %b %b, %0s edge, %0d after release",
+                            done, cal, strobe_en, sign, mag, model_done, model_cal,
+                            model_strobe_en, model_sign, model_mag, rising ? "rising" : "falling",
+                            model_edges));
+  end
+
+  // outputs change only on an edge of the logic clock or when rst_n falls
+  realtime clock_event_time = -1.0;
+  realtime reset_event_time = -1.0;
+
+  always @(posedge clk_dly or negedge clk_dly) clock_event_time = $realtime;
+
+  always @(negedge rst_n) reset_event_time = $realtime;
+
+  always @(done, cal, strobe_en, sign, mag) begin
+    realtime changed;
+    changed = $realtime;
+    #1ps;
+    if (changed == clock_event_time || changed == reset_event_time) check(1'b1, "");
+    else check(1'b0, "output changed between edges of the logic clock");
+  end
 
   // monitors
   int   edges = 0;
@@ -141,7 +221,7 @@ module sar_trim_tb;
   endtask
 
   task automatic run_case(input real offset_mv, input real latch_mv, input int phase,
-                          input int abort_edges);
+                          input int abort_edges, input bit abort_late);
     logic sign_expected;
     int   mag_expected;
 
@@ -156,7 +236,7 @@ module sar_trim_tb;
     hold_reset();
     release_at(phase);
     repeat (abort_edges) @(posedge clk_dly);
-    #(PERIOD / 4);
+    #(abort_late ? PERIOD * 3 / 4 : PERIOD / 4);
     rst_n = 1'b0;
     #1ps;
     check(outputs_in_reset(), "outputs not reset at once in mid-search");
@@ -172,7 +252,7 @@ module sar_trim_tb;
     check(done_time >= 0 && strobe_fall_time == done_time, "strobe_en does not fall with done");
     check(done_time >= 0 && cal_fall_time == done_time + PERIOD / 2,
           "cal does not fall on the falling edge after done");
-    @(posedge clk_dly);
+    repeat (PERIODS_AFTER_DONE) @(posedge clk_dly);
     #1ps;
     check(sign === sign_expected && mag == mag_expected[5:0] && done === 1'b1 && cal === 1'b0,
           "code not frozen after done");
@@ -191,7 +271,8 @@ module sar_trim_tb;
     for (int step = -280; step <= 280; step++)
       for (int latch = 0; latch < 2; latch++)
         for (int phase = 0; phase < PHASES; phase++) begin
-          run_case(2.5 * step, latch != 0 ? LATCH_OFFSET_MV : -LATCH_OFFSET_MV, phase, 3 + index % 6);
+          run_case(2.5 * step, latch != 0 ? LATCH_OFFSET_MV : -LATCH_OFFSET_MV, phase,
+                   1 + index % ABORT_EDGES, (index / ABORT_EDGES) % 2 != 0);
           index++;
         end
     $display("failures = %0d", failures);

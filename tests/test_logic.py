@@ -1,8 +1,13 @@
+import shutil
+import subprocess
+
 import pytest
 
-from conftest import CASES, run_module
+from conftest import CASES, ROOT, run_module
 from logic import bench
 from logic.reports import ReportError, counts, drc_count, flow_figures
+
+FAULTS = ROOT / "tests" / "faults"
 
 
 def _case(name):
@@ -73,3 +78,41 @@ def test_flow_without_flow_home_fails(tmp_path):
     result = run_module("logic.flow", "--dir", tmp_path / "flow", env=environment)
     assert result.returncode != 0
     assert "FLOW_HOME" in result.stderr
+
+
+def _patched_rtl(folder, patch):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    copy = folder / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(bench.RTL, copy / "rtl" / "sar_trim.sv")
+    result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"{patch.name} does not apply:\n{result.stdout}{result.stderr}")
+    run_folder = folder / "run"
+    run_folder.mkdir()
+    return copy / "rtl" / "sar_trim.sv", run_folder
+
+
+def test_search_bench_fails_when_cal_toggles_in_receive(tmp_path):
+    rtl, run_folder = _patched_rtl(tmp_path, CASES / "sar_cal_toggle.patch")
+    figures = bench.search_bench(run_folder, rtl)
+    assert figures["failures"] > 0
+    assert "fail: outputs" in (run_folder / "search.log").read_text()
+
+
+def test_search_bench_fails_when_the_synchroniser_is_bypassed(tmp_path):
+    rtl, run_folder = _patched_rtl(tmp_path, FAULTS / "sar_sync_bypass.patch")
+    assert bench.search_bench(run_folder, rtl)["failures"] > 0
+
+
+def test_reset_test_counts_a_cal_flop_without_reset(tmp_path):
+    rtl, run_folder = _patched_rtl(tmp_path, CASES / "sar_receive_no_reset.patch")
+    assert bench.reset_test(run_folder, rtl)["unknown_outputs"] > 0
+    assert "cal is x after the first reset, clock stopped" in (run_folder / "reset.log").read_text()
+
+
+def test_bench_refuses_a_missing_rtl(tmp_path):
+    result = run_module("logic.bench", "--dir", tmp_path / "run", "--rtl", tmp_path / "none.sv")
+    assert result.returncode != 0
+    assert "does not exist" in result.stderr

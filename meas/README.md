@@ -15,9 +15,10 @@ A command prints nothing on standard output unless every figure it owes could be
 | `python3 -m meas.noise --f1 1e4 --f2 1e6` | `noise.raw` | vn_mvrms |
 | `python3 -m meas.loop rx cal` | `rx_v.raw`, `rx_i.raw`, `cal_v.raw`, `cal_i.raw` | pm_rx_deg, fu_rx_mhz, pm_cal_deg, fu_cal_mhz |
 | `python3 -m meas.startup` | `startup.raw` | ready_us |
+| `python3 -m meas.timing --input 10uv=1e-5 --input 1mv=1e-3` | `timing.raw` | strobe_ns, clk_dly_ns, clk_dly_min_ns, latch_NAME_ns for each input level, cmp_lead_ns |
 | `python3 -m meas.progress --log LOG -- COMMAND` | the lines that a deck echoes into LOG while COMMAND runs | each progress line (`calibrate: 185 of 740 ns (25 %)`) as it appears, and COMMAND's exit status |
 
-Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is used. `meas.calibrate` and `meas.step` also take `--vdd` (used when `v(vdd)` is not saved, default `SIGNOFF_VDD`). `meas.calibrate` takes `--png FILE` and `--drift-ns` (default 105.3, R_F C_F). `meas.step` takes `--files` for its two records, `--strobe-ns` (default 40) and `--settled-ns` (default 160). `meas.loop` takes `--forward`, `--return` and `--probe` for the probe's node and source names (default `fwd`, `ret` and `vprobe`). A loop given as `STEM:NAME` is read from `STEM_v.raw` and `STEM_i.raw` and printed as `pm_NAME_deg`, and `--worst NAME=A,B` also prints `pm_NAME_deg` as the smaller margin of loops A and B. `meas.startup` takes `--hold-us` (default 2), `--ramp-end-us`, `--bias` for the bias node's vector and `--bias-min-v` (default 0.15).
+Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is used. `meas.calibrate` and `meas.step` also take `--vdd` (used when `v(vdd)` is not saved, default `SIGNOFF_VDD`). `meas.calibrate` takes `--png FILE` and `--drift-ns` (default 105.3, R_F C_F). `meas.step` takes `--files` for its two records, `--strobe-ns` (default 40) and `--settled-ns` (default 160). `meas.loop` takes `--forward`, `--return` and `--probe` for the probe's node and source names (default `fwd`, `ret` and `vprobe`). A loop given as `STEM:NAME` is read from `STEM_v.raw` and `STEM_i.raw` and printed as `pm_NAME_deg`, and `--worst NAME=A,B` also prints `pm_NAME_deg` as the smaller margin of loops A and B. `meas.timing` takes `--input NAME=VOLTS` once for each differential input level of the deck (at least one). `meas.startup` takes `--hold-us` (default 2), `--ramp-end-us`, `--bias` for the bias node's vector and `--bias-min-v` (default 0.15).
 
 ## Figures
 
@@ -44,6 +45,10 @@ Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is 
 | pm_NAME_deg | phase margin of loop NAME, the smallest over all unity-gain crossings | deg |
 | fu_NAME_mhz | unity-gain frequency at that crossing | MHz |
 | ready_us | time from the end of the supply ramp until the bias node and the output common mode stay settled | us |
+| strobe_ns | latest delay from a rising crossing of the clk pin (`tclk`) to the next rising crossing of the strobe (`tstrobe`) | ns |
+| clk_dly_ns, clk_dly_min_ns | latest and earliest delay from a rising crossing of the clk pin to the next rising crossing of the delayed clock (`tclk_dly`) | ns |
+| latch_NAME_ns | later of the rising and falling decisions on input level NAME, from the rising crossing of the strobe to the crossing of the latch output (`tcmp`) | ns |
+| cmp_lead_ns | clk_dly_min_ns less strobe_ns less the latch delay of the smallest input level, the time by which `cmp` settles ahead of the logic's clock | ns |
 
 Logic levels (`rst_n`, `done`, `cal`, `sign`, `m5` to `m0`) are read against vdd/2, with vdd taken from the last point of `v(vdd)`. Edges are found by linear interpolation between time points.
 
@@ -68,6 +73,8 @@ Logic levels (`rst_n`, `done`, `cal`, `sign`, `m5` to `m0`) are read against vdd
 **Loop gain.** Each loop is broken by a probe placed in series with the loop (`vprobe fwd ret dc 0 ac 1`) and a current source into the return node (`iprobe 0 ret dc 0 ac 0`). The voltage-injection run is written to `NAME_v.raw`. In the current-injection run the two AC magnitudes are exchanged, and the result is written to `NAME_i.raw`. Both files hold `v(fwd)`, `v(ret)` and `i(vprobe)` at the same frequencies. The loop gain follows Tian's method (Tian, Visvanathan, Hantgan and Kundert, "Striving for small-signal stability"). T is the return ratio, so the closed loop goes as 1 / (1 + T) and T is real and positive at low frequency in a negative-feedback loop. A phase beyond 135 deg at the lowest frequency is reported as a sign error. The phase margin is 180 deg plus the unwrapped phase of T where |T| crosses 1. The crossing is interpolated in log frequency, and the worst of several crossings is taken. A loop whose |T| never crosses 1 in the sweep is an error.
 
 **Start-up.** The ramp ends where `v(vdd)` first reaches its last value within 0.01%, unless `--ramp-end-us` gives the time. The final value of the bias node (`v(xdut.xopen.xbias.nb)`) and of the output common mode ((outp + outn) / 2) is its mean over the hold window at the end of the run. Each signal is settled from the last time it enters a band of 1% of its final value or 5 mV, whichever is larger, and ready_us is the later of the two, counted from the ramp's end. A signal that is outside its band at the end of the run, or that enters it only inside the hold window, has not settled, and the command fails. A final bias voltage under `--bias-min-v` means that the constant-gm core never started, and is an error too.
+
+**Clock and latch timing.** Every rising crossing of the clk pin must be followed, before the clk pin falls again, by a rising crossing of the strobe and of the delayed clock, or the command fails. The first strobe edge only moves the latch from its operating point and is not timed. At every later one the differential input `v(tinp) - v(tinn)` is read at the strobe's crossing, must match exactly one `--input` level within 5 %, and its sign gives the decision due. The latch output must hold the opposite level at the strobe and cross in the due direction before the strobe falls again or the run ends. Each level must be decided in both directions.
 
 **Worst case.** `worst(values, "max")`, `"min"` and `"abs"` return the largest value, the smallest value (a margin), or the value of largest magnitude with its sign.
 
