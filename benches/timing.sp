@@ -46,8 +46,9 @@ xlatch tinp tinn tstrobe tcmp tcmpb vdd 0 strongarm
 cwcmp tcmp 0 10f
 xbuf_cmp tcmp_buf tcmp vdd 0 sg13g2_buf_1
 
-* a 10 uv decision is lost in the default tolerances, which flipped it at a 200 ps step. against a run
-* at a 10 ps maximum step, reltol 1e-5 gives the latch delay within 12 ps at a quarter of the points
+* a 10 uv decision is lost in the default tolerances, which flipped it at a 200 ps step. at slow_cold
+* reltol 1e-5 gives the latch delay 12 ps below a run at a 10 ps maximum step, with 1,652 points
+* against 21,517
 .option reltol=1e-5
 
 .control

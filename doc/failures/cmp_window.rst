@@ -5,4 +5,4 @@ The SDC assumed that the latch resolves 0.2 to 1 ns after the analog clock and t
 
 The SDC now takes the strobe at most 0.2 ns, the latch at most 1.6 ns and the delayed clock 3.7 to 6.8 ns after the analog clock, which moves the maximum input delay of ``cmp`` from 47.1 to 48.1 ns. The flow's setup slack fell from 2.095 to 1.095 ns at the slow Liberty corner, and the hold slack stayed at 0.131 ns. Four project rows on the bench hold the measured figures to that window.
 
-A 10 uV decision is also sensitive to the solver. At a 200 ps maximum step with the default tolerance the latch decided a 10 uV input the wrong way, so the bench runs at ``reltol=1e-5``, which gave 1.339 ns at slow_cold against 1.351 ns at a 10 ps maximum step.
+A 10 uV decision is also sensitive to the solver. At a 200 ps maximum step with the default tolerance the latch decided a 10 uV input the wrong way, so the bench runs at ``reltol=1e-5``, which gave 1.339 ns at slow_cold against 1.351 ns for the same deck at a 10 ps maximum step.

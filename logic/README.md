@@ -76,5 +76,5 @@ The `timing` bench (`benches/timing.sp`, measured by `meas.timing`) drives `clk_
 | slow_cold | 0.495 V | 0.134 ns | 6.09 to 6.27 ns | 1.339 ns | 0.912 ns | 4.61 ns |
 | fast_cold | 0.701 V | 0.063 ns | 3.95 to 3.97 ns | 0.444 ns | 0.292 ns | 3.44 ns |
 
-The earlier delayed-clock figure of each corner is the first edge, which starts from the operating point with the RC settled, and the later one is the edge after a whole period. The latch delay is the later of its rising and falling decisions. A 10 uV decision is sensitive to the solver, so the deck runs at `reltol=1e-5`. At slow_cold it gave 1.339 ns, where a run at a 10 ps maximum step and the default tolerance gave 1.351 ns, and a 200 ps step at the default tolerance decided a 10 uV input wrongly.
+The later delayed-clock figure of each corner is the first edge, which starts from the operating point with the delay line's RC fully charged, and the earlier one is that of every edge after a whole period. The latch delay is the later of its rising and falling decisions. A 10 uV decision is sensitive to the solver, so the deck runs at `reltol=1e-5`. At slow_cold it gave 1.339 ns, where the same deck at a 10 ps maximum step gave 1.351 ns, and a 200 ps step at the default tolerance decided a 10 uV input wrongly. Each corner costs 6.4 to 7.4 CPU-seconds of ngspice and 0.7 to 0.8 of `meas.timing`, run alone, and 11.8 to 14.8 for the whole `signoff sim`, which also extracts the three drawn cells.
 
