@@ -18,11 +18,12 @@ A command prints nothing on standard output unless every figure it owes could be
 | `python3 -m meas.pins rf` | `rf_pins_0.raw`, `rf_pins_90.raw` | zin_r_ohm, zin_x_ohm, zin_mag_ohm, zin_deg, zin_image_ohm, lop_c_ff, lop_q_fc, lon_c_ff, lon_q_fc |
 | `python3 -m meas.pins clk` | `clk_pin_1.raw`, `clk_pin_0.raw` | clk_c_ff, clk_q_fc, clk_stopped_c_ff, clk_stopped_q_fc |
 | `python3 -m meas.baseband` | `baseband_dc.raw`, `baseband_zt.raw`, `baseband_zout.raw` | zt_kohm, bw_mhz, zout_ohm, swing_mvpp |
+| `python3 -m meas.timing --input 10uv=1e-5 --input 1mv=1e-3` | `timing.raw` | strobe_ns, clk_dly_ns, clk_dly_min_ns, latch_NAME_ns for each input level, cmp_lead_ns |
 | `python3 -m meas.progress --log LOG -- COMMAND` | the lines that a deck echoes into LOG while COMMAND runs | each progress line (`calibrate: 185 of 740 ns (25 %)`) as it appears, and COMMAND's exit status |
 
 `meas.pins` takes `--periods` (default 40) for the rf runs' window, `--rf-ohms` (default 100) for each RF source resistor, `--drive-ohms` (default 50) for the LO and clock sources and `--clk-hz` (default 20e6). `meas.baseband` takes `--hd3-dbc` (default -45) and `--zout-hz` (default 1e6).
 
-Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is used. `meas.calibrate` and `meas.step` also take `--vdd` (used when `v(vdd)` is not saved, default `SIGNOFF_VDD`). `meas.calibrate` takes `--png FILE` and `--drift-ns` (default 105.3, R_F C_F). `meas.step` takes `--files` for its two records, `--strobe-ns` (default 40) and `--settled-ns` (default 160). `meas.loop` takes `--forward`, `--return` and `--probe` for the probe's node and source names (default `fwd`, `ret` and `vprobe`). A loop given as `STEM:NAME` is read from `STEM_v.raw` and `STEM_i.raw` and printed as `pm_NAME_deg`, and `--worst NAME=A,B` also prints `pm_NAME_deg` as the smaller margin of loops A and B. `meas.startup` takes `--hold-us` (default 2), `--ramp-end-us`, `--bias` for the bias node's vector and `--bias-min-v` (default 0.15).
+Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is used. `meas.calibrate` and `meas.step` also take `--vdd` (used when `v(vdd)` is not saved, default `SIGNOFF_VDD`). `meas.calibrate` takes `--png FILE` and `--drift-ns` (default 105.3, R_F C_F). `meas.step` takes `--files` for its two records, `--strobe-ns` (default 40) and `--settled-ns` (default 160). `meas.loop` takes `--forward`, `--return` and `--probe` for the probe's node and source names (default `fwd`, `ret` and `vprobe`). A loop given as `STEM:NAME` is read from `STEM_v.raw` and `STEM_i.raw` and printed as `pm_NAME_deg`, and `--worst NAME=A,B` also prints `pm_NAME_deg` as the smaller margin of loops A and B. `meas.timing` takes `--input NAME=VOLTS` once for each differential input level of the deck (at least one). `meas.startup` takes `--hold-us` (default 2), `--ramp-end-us`, `--bias` for the bias node's vector and `--bias-min-v` (default 0.15).
 
 ## Figures
 
@@ -58,6 +59,10 @@ Common options are `--dir` and `--lo-hz` (default 2.44e9) where an LO period is 
 | bw_mhz | first frequency at which the transimpedance falls 3 dB below that, interpolated in log frequency | MHz |
 | zout_ohm | magnitude of the differential output voltage for a 1 A differential test current | ohm |
 | swing_mvpp | differential peak-to-peak output at which the static transfer's third harmonic reaches `--hd3-dbc` | mV |
+| strobe_ns | latest delay from a rising crossing of the clk pin (`tclk`) to the next rising crossing of the strobe (`tstrobe`) | ns |
+| clk_dly_ns, clk_dly_min_ns | latest and earliest delay from a rising crossing of the clk pin to the next rising crossing of the delayed clock (`tclk_dly`) | ns |
+| latch_NAME_ns | later of the rising and falling decisions on input level NAME, from the rising crossing of the strobe to the crossing of the latch output (`tcmp`) | ns |
+| cmp_lead_ns | clk_dly_min_ns less strobe_ns less the latch delay of the smallest input level, the time by which `cmp` settles ahead of the logic's clock | ns |
 
 Logic levels (`rst_n`, `done`, `cal`, `sign`, `m5` to `m0`) are read against vdd/2, with vdd taken from the last point of `v(vdd)`. Edges are found by linear interpolation between time points.
 
@@ -83,9 +88,13 @@ Logic levels (`rst_n`, `done`, `cal`, `sign`, `m5` to `m0`) are read against vdd
 
 **Start-up.** The ramp ends where `v(vdd)` first reaches its last value within 0.01%, unless `--ramp-end-us` gives the time. The final value of the bias node (`v(xdut.xopen.xbias.nb)`) and of the output common mode ((outp + outn) / 2) is its mean over the hold window at the end of the run. Each signal is settled from the last time it enters a band of 1% of its final value or 5 mV, whichever is larger, and ready_us is the later of the two, counted from the ramp's end. A signal that is outside its band at the end of the run, or that enters it only inside the hold window, has not settled, and the command fails. A final bias voltage under `--bias-min-v` means that the constant-gm core never started, and is an error too.
 
+<<<<<<< HEAD
 **Pin impedance.** A phasor is the Fourier coefficient at the drive frequency over whole periods that end at the last time point, computed with the same interpolated trapezoidal integral as the averages. The differential pin current is half the difference of the currents through the two source resistors. For a tone exactly at the LO frequency the switching quad gives V = Z I + Z_i conj(I), so the two runs with the tone 90 deg apart are solved for Z and Z_i. A direct term with a negative real part means that the current was read with the wrong sign, and is an error, as is a pin load that is not capacitive.
 
 **Static swing.** The DC sweep of differential current against outp - outn is sampled at 1024 points of a sine of each amplitude from 1/400 of the sweep's reach up to it, and transformed. The first amplitude at which the third harmonic reaches `--hd3-dbc` ends the search, interpolated in dB against the previous one. The swing is twice the fundamental there. The transfer must fall with rising current into vgp (the channel inverts), and a sweep that never reaches the limit is an error.
+=======
+**Clock and latch timing.** Every rising crossing of the clk pin must be followed, before the clk pin falls again, by a rising crossing of the strobe and of the delayed clock, or the command fails. The first strobe edge only moves the latch from its operating point and is not timed. At every later one the differential input `v(tinp) - v(tinn)` is read at the strobe's crossing, must match exactly one `--input` level within 5 %, and its sign gives the decision due. The latch output must hold the opposite level at the strobe and cross in the due direction before the strobe falls again or the run ends. Each level must be decided in both directions.
+>>>>>>> logic
 
 **Worst case.** `worst(values, "max")`, `"min"` and `"abs"` return the largest value, the smallest value (a margin), or the value of largest magnitude with its sign.
 
