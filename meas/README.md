@@ -88,13 +88,11 @@ Logic levels (`rst_n`, `done`, `cal`, `sign`, `m5` to `m0`) are read against vdd
 
 **Start-up.** The ramp ends where `v(vdd)` first reaches its last value within 0.01%, unless `--ramp-end-us` gives the time. The final value of the bias node (`v(xdut.xopen.xbias.nb)`) and of the output common mode ((outp + outn) / 2) is its mean over the hold window at the end of the run. Each signal is settled from the last time it enters a band of 1% of its final value or 5 mV, whichever is larger, and ready_us is the later of the two, counted from the ramp's end. A signal that is outside its band at the end of the run, or that enters it only inside the hold window, has not settled, and the command fails. A final bias voltage under `--bias-min-v` means that the constant-gm core never started, and is an error too.
 
-<<<<<<< HEAD
 **Pin impedance.** A phasor is the Fourier coefficient at the drive frequency over whole periods that end at the last time point, computed with the same interpolated trapezoidal integral as the averages. The differential pin current is half the difference of the currents through the two source resistors. For a tone exactly at the LO frequency the switching quad gives V = Z I + Z_i conj(I), so the two runs with the tone 90 deg apart are solved for Z and Z_i. A direct term with a negative real part means that the current was read with the wrong sign, and is an error, as is a pin load that is not capacitive.
 
 **Static swing.** The DC sweep of differential current against outp - outn is sampled at 1024 points of a sine of each amplitude from 1/400 of the sweep's reach up to it, and transformed. The first amplitude at which the third harmonic reaches `--hd3-dbc` ends the search, interpolated in dB against the previous one. The swing is twice the fundamental there. The transfer must fall with rising current into vgp (the channel inverts), and a sweep that never reaches the limit is an error.
-=======
+
 **Clock and latch timing.** Every rising crossing of the clk pin must be followed, before the clk pin falls again, by a rising crossing of the strobe and of the delayed clock, or the command fails. The first strobe edge only moves the latch from its operating point and is not timed. At every later one the differential input `v(tinp) - v(tinn)` is read at the strobe's crossing, must match exactly one `--input` level within 5 %, and its sign gives the decision due. The latch output must hold the opposite level at the strobe and cross in the due direction before the strobe falls again or the run ends. Each level must be decided in both directions.
->>>>>>> logic
 
 **Worst case.** `worst(values, "max")`, `"min"` and `"abs"` return the largest value, the smallest value (a margin), or the value of largest magnitude with its sign.
 
