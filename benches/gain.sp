@@ -4,13 +4,15 @@ gain: dc conversion gain of the channel in calibration mode, rf tone at the lo f
 .param gamp=0.01
 .param phase=0
 
-* run length, start of the saved record and the largest step
+* run length, start of the saved record, largest step and tolerance
 * besides the 5 ns loop the output has a small tail (86 ns, 0.09 dB), so an 80 ns run reads 21.807 dB at
 * typ, 0.035 dB under the 21.843 dB fitted to a 300 ns run (200 ns read 21.834 dB)
+* at reltol 5e-3 the 20 ps step binds and the gain stays within 0.01 dB of reltol 1e-3 at 12 ps at the
+* four corners, with 0.5 to 0.6 of its iterations. a 30 ps step moved it by 0.04 dB
 .param tstop=80n
 .param tsave=50n
-.param tmax=12p
-.param reltol=1e-3
+.param tmax=20p
+.param reltol=5e-3
 .csparam tstop={tstop}
 .csparam tsave={tsave}
 .csparam tmax={tmax}

@@ -8,7 +8,7 @@ step: msb step of the trim dac from code 0 in each sign, calibration mode, lo ru
 .param tsign=10n
 .param tstep=60n
 .param tstop=225n
-.param tmax=20p
+.param tmax=12p
 .param negative=0
 .csparam tstop={tstop}
 .csparam tmax={tmax}
@@ -56,9 +56,11 @@ xdut rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp vdd 0 
 
 .include include/load.sp
 
-* at the default tolerance the late readings carry up to 0.3 mV of solver noise, as large as the tail.
-* 2e-4 keeps the trial error within 0.02 mV of a 1e-4 run, where 3e-4 moved it by up to 0.16 mV
-.param reltol=2e-4
+* the late readings need a steady time grid. with the tolerance control setting the steps they carried
+* up to 0.3 mV of solver noise at the default reltol, and reltol 2e-4 took 6 ps steps on average. a
+* loose reltol with a 12 ps step, which then binds, keeps the trial error within 0.01 mV of reltol 2e-4
+* at slow_hot, slow_cold and the fast crossing, and 0.02 mV at typ, with half the iterations
+.param reltol=5e-3
 .csparam reltol={reltol}
 .control
 set num_threads=1

@@ -248,6 +248,11 @@ class Results:
                        "at the quad", "noise", 3, "mVrms"),
             self.plain("model DC conversion gain against its transistor run", "model_gain", 2, "dB"),
             self.model_yield(),
+            self.plain("latch clock to output, 10 uV input at the channel's output common mode", "timing_latch", 3,
+                       "ns"),
+            self.plain("clk_buf delay, clk pin to the strobe", "timing_strobe", 3, "ns"),
+            self.plain("clk_buf delay, clk pin to the delayed clock, latest edge", "timing_delayed_late", 2, "ns"),
+            self.plain("clk_buf delay, clk pin to the delayed clock, earliest edge", "timing_delayed_early", 2, "ns"),
         ]
         return table + self.logic()
 

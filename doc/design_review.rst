@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who worked concrete cases by hand. A second set of cases came later from reading the plan against the specification, a second review, R11 to R21, followed the first channel on transistors, and a third, R22 to R28, followed the drawn core. This table keeps each finding with its failing case, its severity, what was done, and the run that covers it. Figures are from the schematic and, unless a row names another run, from the CI run on fc300ee, whose figures equal those of the CI run on 0783808 except for the CPU times and the offsets before trim, which moved by up to 0.04 mV. A run named "calibrate" is the calibrate bench through ``signoff``; "loop" is the loop bench.
+The architecture was reviewed before design by readers who worked concrete cases by hand. A second set of cases came later from reading the architecture against the specification, a second review, R11 to R21, followed the first channel on transistors, and a third, R22 to R28, followed the drawn core. This table keeps each finding with its failing case, its severity, what was done, and the run that covers it. Figures are from the schematic and, unless a row names another run, from the CI run on fc300ee, whose figures equal those of the CI run on 0783808 except for the CPU times and the offsets before trim, which moved by up to 0.04 mV. A run named "calibrate" is the calibrate bench through ``signoff``; "loop" is the loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ The plan was reviewed before design by readers who worked concrete cases by hand
    * - R27
      - CI took 292.1 CPU-minutes, at least 146 minutes on two cores, before the model and the logic were added.
      - serious
-     - The calibrate deck sets ``xtrtol=7``, which saves about 39 % of a run (442 against 722 CPU-seconds at slow_cold, side by side, residual within 0.08 mV of a ``reltol=1e-4`` reference, same code, ``cal_ns`` 0.01 ns apart; failure note "Calibrate cost after the DAC rebuild"). The step bench runs at ``reltol=2e-4``, within 0.02 mV of 1e-4, and the gain bench at 80 ns a phase. With the model, its planted fault and the logic added, the CI run on 0783808 took 212.1 CPU-minutes in 31 minutes on 8 cores of the 2.0 GHz Xeon, within the plan's table and about 106 minutes on two cores. The CI run on fc300ee, which adds no simulation to it, took 305.1 CPU-minutes in 47 minutes on the same machine, about 153 minutes on two cores, because the machine ran slower that day (failure note "CI time on two cores"). The next saving has to come from the calibrate runs.
+     - The calibrate deck sets ``xtrtol=7``, which saves about 39 % of a run (442 against 722 CPU-seconds at slow_cold, side by side, residual within 0.08 mV of a ``reltol=1e-4`` reference, same code, ``cal_ns`` 0.01 ns apart; failure note "Calibrate cost after the DAC rebuild"). The step bench runs at ``reltol=2e-4``, within 0.02 mV of 1e-4, and the gain bench at 80 ns a phase. With the model, its planted fault and the logic added, the CI run on 0783808 took 212.1 CPU-minutes in 31 minutes on 8 cores of the 2.0 GHz Xeon, within its CPU budget then and about 106 minutes on two cores. The CI run on fc300ee, which adds no simulation to it, took 305.1 CPU-minutes in 47 minutes on the same machine, about 153 minutes on two cores, because the machine ran slower that day (failure note "CI time on two cores"). The next saving has to come from the calibrate runs.
      - the CPU total that every CI run prints.
    * - R28
      - A circuit slip moves the model and the transistors together, so ``model_gain`` cannot catch it.

@@ -30,6 +30,10 @@ ROWS = {
     "startup": (0, 0, 0, 0),
     "model_gain": (0.13, 0.19, 0.13, 0.11),
     "model_yield": (100, 100, 100, 100),
+    "timing_latch": (0.706, 1.223, 1.339, 0.444),
+    "timing_strobe": (0.091, 0.138, 0.134, 0.063),
+    "timing_delayed_late": (5.05, 6.46, 6.27, 3.97),
+    "timing_delayed_early": (4.98, 6.25, 6.09, 3.95),
 }
 SAMPLES = {
     "offset_before_mismatch": (-36.76, 2.89, -69.23, 106.86),
