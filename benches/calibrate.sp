@@ -14,7 +14,11 @@ calibrate: tune_null with the sar in d_cosim, lo running, rf terminated
 .param tclock=6n
 .param trelease=17n
 .param tstop=740n
-.param tmax=20p
+* the step limit sets the time points. at fast_cold a 20 ps step reads the offsets 0.65 to 0.73 mv
+* high against 10 and 5 ps runs, which agree within 0.06 mv, so the step is halved at 1.32 v. at typ,
+* slow_hot and slow_cold 20 ps is within 0.07 mv of 10 ps, and a coarser step is not: 25 to 34 ps
+* moved the residual by up to 5 mv, erratically with the step
+.param tmax={vdd > 1.26 ? 10p : 20p}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 

@@ -8,7 +8,8 @@ step: msb step of the trim dac from code 0 in each sign, calibration mode, lo ru
 .param tsign=10n
 .param tstep=60n
 .param tstop=225n
-.param tmax=12p
+* at 1.32 v the lo buffers' edges need a finer step, see the tolerance below
+.param tmax={vdd > 1.26 ? 8p : 12p}
 .param negative=0
 .csparam tstop={tstop}
 .csparam tmax={tmax}
@@ -57,9 +58,10 @@ xdut rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp vdd 0 
 .include include/load.sp
 
 * the late readings need a steady time grid. with the tolerance control setting the steps they carried
-* up to 0.3 mV of solver noise at the default reltol, and reltol 2e-4 took 6 ps steps on average. a
-* loose reltol with a 12 ps step, which then binds, keeps the trial error within 0.01 mV of reltol 2e-4
-* at slow_hot, slow_cold and the fast crossing, and 0.02 mV at typ, with half the iterations
+* up to 0.3 mv of solver noise at the default reltol, and reltol 2e-4 took 6 ps steps on average. a
+* loose reltol with a 12 ps step, which then binds, keeps the trial error within 0.025 mv of reltol
+* 2e-4 at typ, slow_hot, slow_cold and fast mos at 1.08 v, with half the iterations. at fast_cold it
+* read 0.18 mv off a reltol 1e-4 run, and an 8 ps step 0.007 mv
 .param reltol=5e-3
 .csparam reltol={reltol}
 .control
