@@ -91,4 +91,4 @@ To bring the CI time down the step bench was run at looser tolerances (step benc
      - 2.281 and 2.122 mV, 442 s
      - not run
 
-The solver's error in the trial error does not shrink steadily with the tolerance, so the looser settings were tried at several corner cases. 3e-4 moved the trial error by up to 0.16 mV and the MSB step by up to 0.16 mV at fast_cold, so the bench now runs at 2e-4, where both stayed within 0.02 mV of the 1e-4 runs at the four corner cases tried. That saves only 4 to 19 % of a run. The slow_hot run at 1e-4 took 816 s in all, of which about 100 s went to a duplicate of the same case that was stopped early. The CPU times vary by several percent with the load from other runs on the machine.
+The solver's error in the trial error does not shrink steadily with the tolerance, so the looser settings were tried at several corner cases. 3e-4 moved the trial error by up to 0.16 mV and the MSB step by up to 0.16 mV at fast_cold, so the bench now runs at 2e-4, where both stayed within 0.02 mV of the 1e-4 runs at the four corner cases tried. That saves only 4 to 19 % of a run. The slow_hot run at 1e-4 took 816 s in all, of which about 100 s went to a duplicate of the same case that was stopped early. The CPU times vary by several percent with the load from other runs on the machine. The bench later moved to ``reltol=5e-3`` on a fixed 12 ps step, 8 ps at 1.32 V, which keeps the trial error within 0.025 mV of these runs at half their cost (failure note "CI time on two cores").
