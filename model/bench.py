@@ -25,13 +25,47 @@ def cpu_seconds():
     return total
 
 
-def measure(corner, jobs):
-    decks = blocks.prepare(corner)
-    results = spice.run(decks.values(), jobs)
+def dac_scale(network, noise_gain):
+    # the dac steps come with the lo held and 200 ohm across the quad, whose loop gain differs a little
+    # from the running lo's
+    held = 1 + 2 * network.r_f / (gain.SOURCE_OHM + 2 * network.r_on)
+    return (1 + held / network.ota_gain) / (1 + noise_gain / network.ota_gain)
 
-    zero, bits, half, vg = blocks.dac_levels(results["dac"][0])
-    switch = spice.run(blocks.prepare_switch(corner, vg).values(), jobs)
-    results.update(switch)
+
+def running_dac(zero, bits, half, scale):
+    return search.Dac(
+        zero={sign: zero[sign] * scale for sign in (0, 1)},
+        bits={sign: [step * scale for step in bits[sign]] for sign in (0, 1)},
+        half={sign: half[sign] * scale for sign in (0, 1)},
+    ).check()
+
+
+def settling(r_f, c_f2, r_t, c_f, fu_cal_hz, zout):
+    frequency, impedance = zout
+    z_tail = float(np.interp(math.log10(1 / (2 * math.pi * r_t * c_f)), np.log10(frequency), impedance))
+    return search.Settling(
+        tau_ns=(r_f * c_f2 + 1 / (2 * math.pi * fu_cal_hz)) * 1e9,
+        tail=z_tail / (r_t + z_tail),
+        tail_ns=r_t * c_f * 1e9,
+    ).check()
+
+
+def untrimmed(output, ground, noise_gain, half):
+    # with the lo running, the ota's input offset times the noise gain plus the current offsets through
+    # R_F. The draws ran with the half unit on, which the search starts without.
+    running = ground * noise_gain + (output - ground)
+    return running[:, 0] - half, running[:, 1] - running[:, 0]
+
+
+def comparator_noise_mv(pair_nv, integration):
+    return pair_nv * 1e-9 * math.sqrt(1 / (2 * integration)) * 1e3
+
+
+def measure(corner, jobs):
+    channel_seed, latch_seed, draw_seed = blocks.seeds(corner.name)
+    results = spice.run(blocks.prepare_levels(corner).values(), jobs)
+    zero, bits, half, bias = blocks.dac_levels(results["dac"][0])
+    results.update(spice.run(blocks.prepare(corner, bias).values(), jobs))
 
     r_f, c_f2, r_t, c_f = spice.finite("fb", results["fb"][0], ["rf_ohm", "cf2_f", "rt_ohm", "cf_f"])
     (r_on,) = spice.finite("quad", results["quad"][0], ["ron_ohm"])
@@ -47,41 +81,21 @@ def measure(corner, jobs):
     transistor_db = blocks.transistor_gain(corner.folder)
     noise_gain = gain.noise_gain(network, waveform)
 
-    # search part: the dac steps came with the lo held and 200 ohm across the quad, whose loop gain
-    # differs a little from the running lo's
-    held = 1 + 2 * r_f / (gain.SOURCE_OHM + 2 * r_on)
-    scale = (1 + held / network.ota_gain) / (1 + noise_gain / network.ota_gain)
-    dac = search.Dac(
-        zero={sign: zero[sign] * scale for sign in (0, 1)},
-        bits={sign: [step * scale for step in bits[sign]] for sign in (0, 1)},
-        half={sign: half[sign] * scale for sign in (0, 1)},
-    ).check()
-
-    tail_ns = r_t * c_f * 1e9
-    frequency, impedance = ota["zout"]
-    z_tail = float(np.interp(math.log10(1 / (2 * math.pi * r_t * c_f)), np.log10(frequency), impedance))
-    settling = search.Settling(
-        tau_ns=(r_f * c_f2 + 1 / (2 * math.pi * ota["fu_cal_hz"])) * 1e9,
-        tail=z_tail / (r_t + z_tail),
-        tail_ns=tail_ns,
-    ).check()
-
-    # untrimmed offset with the lo running: the ota's input offset times the noise gain, plus the
-    # current offsets through R_F; the draws ran with the half unit on, which the search starts without
+    # search part
+    dac = running_dac(zero, bits, half, dac_scale(network, noise_gain))
+    loop = settling(r_f, c_f2, r_t, c_f, ota["fu_cal_hz"], ota["zout"])
     output, ground = blocks.mismatch_offsets(corner.folder)
-    running = ground * noise_gain + (output - ground)
-    offsets = running[:, 0] - dac.half[0]
-    shifts = running[:, 1] - running[:, 0]
-    trips = blocks.latch_trips(results["latch"][0])
+    offsets, shifts = untrimmed(output, ground, noise_gain, dac.half[0])
+    trips = blocks.latch_trips(results["latch"][0], corner.vdd)
     (pair_nv,) = spice.finite("latch_noise", results["latch_noise"][0], ["pair_noise_nv"])
     integration = blocks.integration_time(corner.folder, corner.vdd)
-    noise_mv = pair_nv * 1e-9 * math.sqrt(1 / (2 * integration)) * 1e3
+    noise_mv = comparator_noise_mv(pair_nv, integration)
 
     offset = search.Spread.of(offsets, "untrimmed offsets")
     trip = search.Spread.of(trips, "latch trip points")
     shift = search.Spread.of(shifts, "mode shifts")
-    population = search.draws(offset, trip, shift, noise_mv)
-    yield_pct, misses, outcomes = search.yield_run(population, dac, settling)
+    population = search.draws(offset, trip, shift, noise_mv, seed=draw_seed)
+    yield_pct, misses, outcomes = search.yield_run(population, dac, loop)
 
     figure("gain_model_db", model_db)
     figure("gain_transistor_db", transistor_db)
@@ -93,7 +107,8 @@ def measure(corner, jobs):
 
     figure("rf_ohm", r_f)
     figure("ron_ohm", r_on)
-    figure("vg_mv", vg * 1e3)
+    figure("vg_mv", bias["vg"] * 1e3)
+    figure("out_cm_mv", bias["vcm"] * 1e3)
     figure("crf_pf", c_rf * 1e12)
     figure("cnode_ff", c_node * 1e15)
     figure("lo_share_pct", 100 * waveform.share)
@@ -105,20 +120,27 @@ def measure(corner, jobs):
     figure("gbw_cal_mhz", ota["gbw_cal_hz"] / 1e6)
     figure("gbw_rx_mhz", ota["gbw_rx_hz"] / 1e6)
     figure("fu_cal_mhz", ota["fu_cal_hz"] / 1e6)
-    figure("tau_ns", settling.tau_ns)
-    figure("tail_pct", 100 * settling.tail)
-    figure("tail_ns", settling.tail_ns)
+    figure("tau_ns", loop.tau_ns)
+    figure("tail_pct", 100 * loop.tail)
+    figure("tail_ns", loop.tail_ns)
     figure("msb_step_mv", abs(dac.bits[0][5]))
     figure("lsb_mv", abs(dac.bits[0][0]))
     figure("half_mv", abs(dac.half[0]))
     figure("offset_mean_mv", offset.mean)
     figure("offset_sigma_mv", offset.sigma)
+    figure("offset_min_mv", float(np.min(offsets)))
+    figure("offset_max_mv", float(np.max(offsets)))
     figure("vos_sigma_uv", 1e3 * float(np.std(ground[:, 0], ddof=1)))
     figure("trip_mean_mv", trip.mean)
     figure("trip_sigma_mv", trip.sigma)
+    figure("latch_split_min_mv", results["latch"][0]["split_min_mv"])
+    figure("latch_q_late_reads", spice.finite("latch", results["latch"][0], ["q_late_reads"])[0])
     figure("shift_mean_mv", shift.mean)
     figure("shift_sigma_mv", shift.sigma)
     figure("cmp_noise_mv", noise_mv)
+    figure("channel_seed", channel_seed)
+    figure("latch_seed", latch_seed)
+    figure("draw_seed", draw_seed)
     figure("integration_ps", integration * 1e12)
     print("model note: cmp_noise_mv is an estimate, the .noise density of the latch's input pair at the "
           "start of its integration over a bandwidth of 1 / (2 integration_ps), with the integration "
@@ -127,7 +149,7 @@ def measure(corner, jobs):
     parameters = {
         "corner": corner.name,
         "dac": {"zero": dac.zero, "bits": dac.bits, "half": dac.half},
-        "settling": vars(settling),
+        "settling": vars(loop),
         "offset": vars(offset), "trip": vars(trip), "shift": vars(shift), "noise_mv": noise_mv,
         "gain_model_db": model_db, "gain_transistor_db": transistor_db,
         "draws": [{"seed": draw.seed, "offset_mv": draw.offset_mv, "code": outcome.label,

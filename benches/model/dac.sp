@@ -37,6 +37,8 @@ foreach sign 0 1
   echo "zero_{$sign}_mv = $&level"
   let vg = 1e3 * (v(xdut.xopen.vgp) + v(xdut.xopen.vgn)) / 2
   echo "vg_{$sign}_mv = $&vg"
+  let cm = 1e3 * (v(outp) + v(outn)) / 2
+  echo "out_cm_{$sign}_mv = $&cm"
   alter vdone dc = $&high
   op
   let level = 1e3 * (v(outp) - v(outn))

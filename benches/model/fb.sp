@@ -4,11 +4,12 @@ vdd vdd 0 {vdd}
 vcal cal 0 {vdd}
 vdone done 0 0
 
-* virtual grounds at the cmfb's level, outputs at the output common mode, driven differentially
-vgp vgp 0 {0.21*vdd}
-vgn vgn 0 {0.21*vdd}
-vop outp 0 dc {0.5*vdd} ac 0.5
-von outn 0 dc {0.5*vdd} ac 0.5 180
+* virtual grounds and outputs at the channel's levels (vg, vcm) from the model bench's dac run,
+* outputs driven differentially
+vgp vgp 0 {vg}
+vgn vgn 0 {vg}
+vop outp 0 dc {vcm} ac 0.5
+von outn 0 dc {vcm} ac 0.5 180
 
 xdut vgp vgn outp outn cal done vdd 0 tia_fb
 

@@ -3,8 +3,8 @@ model latch: strongarm trip points, latch instances strobed at 20 MHz through cl
 vdd vdd 0 {vdd}
 .csparam high={vdd}
 
-* the channel's output common mode, I_LS R_F above the virtual grounds
-vcm cm 0 {0.5*vdd}
+* the channel's output common mode (vcm) from the model bench's dac run
+vcm cm 0 {vcm}
 
 * The operating point is the reset state at the end of the channel's 25 ns low phase, and the strobe
 * rises 0.5 ns into each run. A 1 GHz strobe leaves the slow corners partly reset, so it is not used.

@@ -1,7 +1,7 @@
 model latch_noise: input-referred noise density of the strongarm pair at the start of its integration
 
 vdd vdd 0 {vdd}
-vcm cm 0 {0.5*vdd}
+vcm cm 0 {vcm}
 vin inp cm dc 0 ac 1
 
 * strobe high, and the latch outputs held at the supply as they are when the strobe rises, so that the

@@ -1,7 +1,6 @@
 model lo: switch gate waveforms, lo_buf driving the quad with the rf port terminated
 
-* virtual-ground level, the cmfb's target unless the bench passes the channel's own
-.param vg={0.21*vdd}
+* vg is the channel's virtual-ground level from the model bench's dac run
 .include ../include/lo_run.sp
 
 vdd vdd 0 {vdd}

@@ -1,7 +1,6 @@
 model rfcap: rf_cap and the quad's rf-node capacitance at the lo frequency, one switch pair on
 
-* virtual-ground level, the cmfb's target unless the bench passes the channel's own
-.param vg={0.21*vdd}
+* vg is the channel's virtual-ground level from the model bench's dac run
 
 vdd vdd 0 {vdd}
 vlop lop 0 {vdd}
