@@ -1,6 +1,10 @@
 model dac: trim dac steps at the output, each bit, each sign and the half unit, calibration mode, lo held
 .include ../include/lo_held.sp
 
+* every operating point here fails its first Newton attempt and falls back to gmin stepping, so the
+* attempt is skipped
+.options noopiter
+
 vdd vdd 0 {vdd}
 
 * rf port terminated, source across the quad as the running lo presents it at dc

@@ -1,5 +1,9 @@
 model latch: strongarm trip points, latch instances strobed at 20 MHz through clk_buf, searched on dc inputs
 
+* every operating point here fails its first Newton attempt and falls back to gmin stepping, so the
+* attempt is skipped
+.options noopiter
+
 vdd vdd 0 {vdd}
 .csparam high={vdd}
 
