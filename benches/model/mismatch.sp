@@ -4,11 +4,10 @@ model mismatch: channel instances at code 0 with the kit's mismatch sections, dc
 vdd vdd 0 {vdd}
 
 * klu, because sparse 1.3 took 1.7 times as long on thirty channels. The 1 Gohm shunts give the
-* nodes that float in one mode a dc path, and move the offsets by about 1 uV. The sweep still meets a
-* singular matrix at the psp models' internal nodes and falls back to gmin stepping, which took 724
-* Newton iterations at typ and 681 at slow_cold in steps of 100, against 1120 and 867 in the default
-* steps of 10, with the same offsets.
-.option klu rshunt=1e9 gminfactor=100
+* nodes that float in one mode a dc path and move the offsets by about 1 uV. The sweep still falls
+* back to gmin stepping at a singular matrix on the psp models' internal nodes. Larger gmin steps
+* (gminfactor=100) saved time at typ and slow_cold and cost more at slow_hot and fast_cold.
+.option klu rshunt=1e9
 .csparam high={vdd}
 
 vcal cal 0 {vdd}
