@@ -178,3 +178,5 @@ A model run at typ took 5.4 to 5.5 CPU-minutes on the 2.0 GHz Xeon under load, a
 The gain run's step is set by the truncation error at the LO edges near 11 ps, not by its 12 ps limit, so a larger limit alone only adds rejected points. At reltol 2e-3 the 12 ps limit binds instead, and a 20 ps limit then saves a quarter to a third of the run for a gain 0.034 dB lower at typ and 0.010 dB at slow_cold, within the 0.05 dB that a saving may move it. A shorter run reads 0.1 dB low because the loop's tracking tail has not settled. The 270 deg phase can go because the offset and the tone's own DC term are equal in every phase, so the mean of the 0 and 180 deg levels stands in for it. On the typ run's four phases, the three-phase formula gave 21.7739 dB against 21.7738 dB.
 
 Every operating point of the DAC, OTA, gain and latch runs fails its first Newton attempt and falls back to dynamic gmin stepping, and ``noopiter`` skips the attempt. The mismatch run meets a singular matrix at the PSP models' internal nodes at once, so ``noopiter`` saves nothing there. A gmin step of 100 in place of 10 took fewer Newton iterations at typ and slow_cold but more at slow_hot and fast_cold, 2 CPU-seconds less over the four corners, so it was taken out again. The mismatch run also spends about 20 s reading thirty channels with their own mismatch parameters. KLU saved 6 % at typ and cost 3 % more at slow_cold, within the spread of side-by-side runs on this machine, so the latch search stays on Sparse, and the OTA run keeps its settings for the same reason.
+
+With the kept levers the model bench took 3.88 CPU-minutes at typ, 3.28 at slow_hot, 3.36 at slow_cold and 3.34 at fast_cold (``signoff sim signoff/tune_null.toml model``, one run a corner, one after the other on the machine under load), against 5.49 at typ before them. That is about 28 CPU-minutes for the eight runs of CI, four corners and the rerun of the fault, against about 44. The kept levers left every figure as it was apart from the transistor gain. The target of 1.5 CPU-minutes a run is not reached. The gain run, the mismatch run and the latch search remain at about 55 to 75, 65 to 105 and 40 to 45 CPU-seconds a corner.
