@@ -1,6 +1,10 @@
 model dac: trim dac steps at the output, each bit, each sign and the half unit, calibration mode, lo held
 .include ../include/lo_held.sp
 
+* every operating point here fails its first Newton attempt and falls back to gmin stepping, so the
+* attempt is skipped
+.options noopiter
+
 vdd vdd 0 {vdd}
 
 * rf port terminated, source across the quad as the running lo presents it at dc
@@ -37,6 +41,8 @@ foreach sign 0 1
   echo "zero_{$sign}_mv = $&level"
   let vg = 1e3 * (v(xdut.xopen.vgp) + v(xdut.xopen.vgn)) / 2
   echo "vg_{$sign}_mv = $&vg"
+  let cm = 1e3 * (v(outp) + v(outn)) / 2
+  echo "out_cm_{$sign}_mv = $&cm"
   alter vdone dc = $&high
   op
   let level = 1e3 * (v(outp) - v(outn))

@@ -4,8 +4,9 @@ model mismatch: channel instances at code 0 with the kit's mismatch sections, dc
 vdd vdd 0 {vdd}
 
 * klu, because sparse 1.3 took 1.7 times as long on thirty channels. The 1 Gohm shunts give the
-* nodes that float in one mode a dc path, so that each point converges without gmin stepping, which
-* took over a third of the run; they move the offsets by about 1 uV.
+* nodes that float in one mode a dc path and move the offsets by about 1 uV. The sweep still falls
+* back to gmin stepping at a singular matrix on the psp models' internal nodes. Larger gmin steps
+* (gminfactor=100) saved time at typ and slow_cold and cost more at slow_hot and fast_cold.
 .option klu rshunt=1e9
 .csparam high={vdd}
 
