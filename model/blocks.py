@@ -20,10 +20,8 @@ SEEDS = {
 LATCH_STEPS = 6
 LATCH_SPAN_V = 0.0128
 GAIN_EMF_V = 0.01
-# reltol 2e-3 and a 20 ps step moved the gain by 0.034 dB at typ and 0.010 dB at slow_cold against the
-# gain bench's own settings, in 0.75 and 0.63 of the time
-GAIN_PARAMS = {"gamp": GAIN_EMF_V, "tstop": "40n", "tsave": "30n", "tmax": "20p"}
-GAIN_OPTIONS = ".options reltol=2e-3"
+# the gain bench's own tolerance and step
+GAIN_PARAMS = {"gamp": GAIN_EMF_V, "tstop": "40n", "tsave": "30n", "tmax": "20p", "reltol": "5e-3"}
 GAIN_PERIODS = 20
 GAIN_DECK = spice.ROOT / "benches" / "gain.sp"
 GAIN_LOOP = "foreach angle 0 90 180 270"
@@ -130,13 +128,11 @@ def prepare(corner, bias):
 
 
 def shorten_gain(deck):
-    # the model's copy of the gain bench drops the 270 deg run, a quarter of the bench, and takes the
-    # looser reltol above
+    # the model's copy of the gain bench drops the 270 deg run, a quarter of the bench
     lines = deck.read_text().splitlines()
     if lines.count(GAIN_LOOP) != 1 or lines[-1].strip().lower() != ".end":
         raise ModelError(f"{deck}: no single '{GAIN_LOOP}' line, or no .end at its end")
     lines[lines.index(GAIN_LOOP)] = "foreach angle " + " ".join(map(str, GAIN_PHASES))
-    lines.insert(len(lines) - 1, GAIN_OPTIONS)
     deck.write_text("\n".join(lines) + "\n")
     return deck
 

@@ -293,7 +293,7 @@ def test_gain_deck_runs_three_phases(tmp_path):
     shutil.copy(blocks.GAIN_DECK, deck)
     text = blocks.shorten_gain(deck).read_text()
     assert "foreach angle 0 90 180\n" in text and "270" not in text.split(".control")[1]
-    assert text.endswith(".options reltol=2e-3\n.end\n")
+    assert text.endswith(".endc\n.end\n")
     with pytest.raises(gain.ModelError):
         blocks.shorten_gain(deck)
 
