@@ -101,6 +101,8 @@ The model also predicts the residuals of the 10 transistor mismatch samples from
 
 `logic/` holds the search testbench (Verilator), the reset test (Icarus) and the stock-flow script, described in `logic/README.md`. The flow places and routes `sar_trim` in 1,344 um2 of standard cells and gives 28.5 uW at typ with the tools' default switching activity, about 24 uA from 1.2 V, which the transistor supply current does not contain.
 
+The search bench compares every output with a reference model of the search one picosecond after every edge of the logic clock, during the search and for four periods after `done`. The `timing` bench measures clk_buf's delays from the clk pin and the latch's clock-to-output at the four corners. The SDC's window for `cmp` is set from it, and the d_cosim delay from the routed logic's latest clock-to-output (0.82 ns, slow Liberty corner).
+
 ### Drawn cells
 
 mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run on fc300ee.
@@ -130,7 +132,7 @@ Two commands do all the set-up on a fresh machine from a clone:
 | `make calibrate` | the main job: installs the Python packages, builds the d_cosim library, calibrates the whole channel at typ, prints its progress every 5 % of the simulated 740 ns, then the offset before and after, the code and the time, and writes `build/calibrate_typ.png` |
 | `make test` | installs and builds the same, then runs the measurement tests (`python3 -m pytest -q tests`) |
 
-`make gds` draws mixer_quad, ota and cmfb into `build/gds/`, `make extracted` writes their extracted netlists with the parallel fingers merged (`build/extracted/`), and `make layout-png` renders the pictures in `doc/`. `make signoff` runs the whole sign-off, as CI does. `make sizing` writes the gm/ID tables that the device sizes come from (`build/sizing/gmid_<corner>.csv`), and `make benches` runs gain, hd3, noise, startup, loop and modes at one corner (`CORNER=slow_cold`). `make crossed` and `make rfamp` run the recorded cases outside CI. `make model` runs the model bench at one corner (`MODEL_CORNER=typ`), and `make model-compare` sets the model's residuals beside those of the mismatch samples in a full run's `spec/values.csv`. `make logic-bench` runs the search bench and the reset test, and `make flow` the stock flow (`logic/README.md`). `make datasheet` writes the datasheet's plots and tables into `doc/` from a whole sign-off run in `build/` (or in `DATASHEET_BUILD`), after one more calibrate run at typ with a 0 V source in each block's supply, which takes about 7 CPU-minutes.
+`make gds` draws mixer_quad, ota and cmfb into `build/gds/`, `make extracted` writes their extracted netlists with the parallel fingers merged (`build/extracted/`), and `make layout-png` renders the pictures in `doc/`. `make signoff` runs the whole sign-off, as CI does. `make sizing` writes the gm/ID tables that the device sizes come from (`build/sizing/gmid_<corner>.csv`), and `make benches` runs gain, hd3, noise, startup, loop and modes at one corner (`CORNER=slow_cold`). `make crossed` and `make rfamp` run the recorded cases outside CI. `make model` runs the model bench at one corner (`MODEL_CORNER=typ`), and `make model-compare` sets the model's residuals beside those of the mismatch samples in a full run's `spec/values.csv`. `make logic-bench` runs the search bench and the reset test, and `make flow` the stock flow (`logic/README.md`). `make integration` runs the integrator's benches (rf_pins, clk_pin and baseband) at the four corners outside CI, through `signoff/integration/integration.toml`, in about 2 CPU-minutes a corner. `make datasheet` runs it first, then writes the datasheet's plots and tables into `doc/` and the results table of this README from a whole sign-off run in `build/` (or in `DATASHEET_BUILD`), after one more calibrate run at typ with a 0 V source in each block's supply, which takes about 7 CPU-minutes.
 
 `make calibrate` took 7 minutes 15 seconds (432 CPU-seconds, one ngspice thread) on the 8-core Intel Xeon at 2.00 GHz of the CI runs, while other runs loaded the machine.
 
@@ -159,11 +161,11 @@ The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Veril
 | `logic/` | the search testbench, the reset test, the flow's configuration, SDC and scripts |
 | `model/` | the behavioural model, its command bench and the block runs that feed it |
 | `datasheet/` | the generator of the datasheet's plots and tables, the supply-by-block run and the area estimate |
-| `benches/` | ngspice decks: calibrate, step, step_op, gain, hd3, loop, modes, noise, startup, `include/` with the pieces they share, and `model/` with the model's block runs |
+| `benches/` | ngspice decks: calibrate, step, step_op, gain, hd3, loop, modes, noise, startup, timing, `include/` with the pieces they share, `integration/` with the integrator's benches, and `model/` with the model's block runs |
 | `meas/` | measurement code that the benches run on their raw files |
 | `sizing/` | the gm/ID sweep |
 | `layout/` | `draw.py`, which draws the three cells from the kit's PCells, and its requirements |
 | `extract/` | `merge.py`, which merges the parallel fingers of Magic's extracted netlists |
-| `signoff/` | the sign-off configurations (the channel and the three drawn cells), the copies of the locked limits, the pending list, and `crossed/` for the crossed corners |
+| `signoff/` | the sign-off configurations (the channel and the three drawn cells), the copies of the locked limits, the pending list, `crossed/` for the crossed corners and `integration/` for the integrator's benches |
 | `doc/` | the datasheet with its generated tables and plots, the design review table, the crossed corners and self-mixing results, and one note for each design failure met |
 | `tests/` | measurement tests, their cases, and `faults/` with the planted faults |
