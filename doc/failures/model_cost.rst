@@ -180,3 +180,5 @@ The gain run's step is set by the truncation error at the LO edges near 11 ps, n
 Every operating point of the DAC, OTA, gain and latch runs fails its first Newton attempt and falls back to dynamic gmin stepping, and ``noopiter`` skips the attempt. The mismatch run meets a singular matrix at the PSP models' internal nodes at once, so ``noopiter`` saves nothing there. A gmin step of 100 in place of 10 took fewer Newton iterations at typ and slow_cold but more at slow_hot and fast_cold, 2 CPU-seconds less over the four corners, so it was taken out again. The mismatch run also spends about 20 s reading thirty channels with their own mismatch parameters. KLU saved 6 % at typ and cost 3 % more at slow_cold, within the spread of side-by-side runs on this machine, so the latch search stays on Sparse, and the OTA run keeps its settings for the same reason.
 
 With the kept levers the model bench took 3.88 CPU-minutes at typ, 3.28 at slow_hot, 3.36 at slow_cold and 3.34 at fast_cold (``signoff sim signoff/tune_null.toml model``, one run a corner, one after the other on the machine under load), against 5.49 at typ before them. That is about 28 CPU-minutes for the eight runs of CI, four corners and the rerun of the fault, against about 44. The kept levers left every figure as it was apart from the transistor gain. The target of 1.5 CPU-minutes a run is not reached. In those runs the gain run took 54 to 73 CPU-seconds, the mismatch run 67 to 106 and the latch search 39 to 47.
+
+When the gain bench moved to ``reltol=5e-3`` with a 20 ps step (failure note "CI time on two cores"), the model's copy of it took the same settings in place of ``reltol=2e-3``. On 288c007 the transistor gain read 21.766 dB at typ and 21.421 dB at fast_cold, the gain error 0.14 and 0.11 dB, and the model bench took 4.0 and 3.6 CPU-minutes, the two runs side by side.
