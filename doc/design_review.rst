@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by readers who worked concrete cases by hand. A second set of cases came later from reading the architecture against the specification, a second review, R11 to R21, followed the first channel on transistors, and a third, R22 to R28, followed the drawn core. This table keeps each finding with its failing case, its severity, what was done, and the run that covers it. Figures are from the schematic and, unless a row names another run, from the CI run on fc300ee, whose figures equal those of the CI run on 0783808 except for the CPU times and the offsets before trim, which moved by up to 0.04 mV. A run named "calibrate" is the calibrate bench through ``signoff``; "loop" is the loop bench.
+The architecture was reviewed before design by readers who worked concrete cases by hand. A second set of cases came later from reading the architecture against the specification, a second review, R11 to R21, followed the first channel on transistors, a third, R22 to R28, followed the drawn core, and a fourth, R29 to R38, followed the built specification. This table keeps each finding with its failing case, its severity, what was done, and the run that covers it. Figures are from the schematic and, unless a row names another run, from the CI run on fc300ee, whose figures equal those of the CI run on 0783808 except for the CPU times and the offsets before trim, which moved by up to 0.04 mV. A run named "calibrate" is the calibrate bench through ``signoff``; "loop" is the loop bench.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The architecture was reviewed before design by readers who worked concrete cases
    * - R1
      - With the LO running, each virtual ground sees about 130 ohm, so the noise gain is about 21 and a 150 MHz OTA gives a 21 ns step time constant. A +250 mV offset keeps the MSB wrongly.
      - serious
-     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.9 to 6.2 ns over corners), C_F2 is 1 pF, and in calibration the OTA drops the switched part of its compensation, for a calibration GBW of 0.79 to 1.38 GHz over the corners (scratch AC deck). The step time constant with the LO running is 4.21 to 7.03 ns over corners (calibrate).
+     - The latch strobes on the rising clock edge and the logic runs about 5 ns later (clk_buf: 3.95 to 6.46 ns over corners, timing bench), C_F2 is 1 pF, and in calibration the OTA drops the switched part of its compensation, for a calibration GBW of 0.79 to 1.38 GHz over the corners (scratch AC deck). The step time constant with the LO running is 4.21 to 7.03 ns over corners (calibrate).
      - calibrate at every corner and in 10 samples, the boundary rows cal_msb_pos and cal_msb_neg, trial_error at every corner, and ``make rfamp`` outside CI; model_yield at every corner.
    * - R2
      - A C_F switch at the output plate cannot close at slow_cold.
@@ -177,3 +177,68 @@ The architecture was reviewed before design by readers who worked concrete cases
      - minor
      - The 20 phases are offset by half a step from the edges.
      - logic_bench.
+   * - R29
+     - Of 17 one-line changes to the model code, 14 passed the model tests, and nothing in its block readers was tested.
+     - serious
+     - Known-answer tests cover every block reader on raw files and tables that the tests write (OTA figures from two single-pole loops, latch integration time, trip points, DAC levels, mismatch offsets, switch and gate tables, transistor gain) and the bench's assembly, now split into small functions (DAC scaling, settling, untrimmed offsets and shifts, comparator noise). The latch search runs in ngspice on stand-in latches with known trip points. Twenty-one one-line changes, the review's ten among them, are kept as test bugs that a test applies to a copy of the model, and the model tests fail on every one, so the list of misses is empty.
+     - the model tests, with the kept changes.
+   * - R30
+     - The feedback-network and latch decks held the virtual grounds at 0.21 vdd and the outputs and the latch input at 0.5 vdd.
+     - serious
+     - The DAC run comes first, and its operating point at code 0 in calibration mode with the LO held sets the levels of the feedback-network, latch, latch-noise, quad, rf_cap and LO runs, which have no default. The virtual grounds read 269.4, 223.3, 212.4 and 311.4 mV and the output common mode 611.0, 519.0, 494.6 and 700.6 mV at typ, slow_hot, slow_cold and fast_cold (model, ``vg_mv`` and ``out_cm_mv``, single runs on befd6c3).
+     - model_gain and model_yield at every corner (model).
+   * - R31
+     - The latch search read the SR latch, which holds its last state until the StrongARM resolves.
+     - serious
+     - Each read takes the decision from the StrongARM's outputs, and a read at which they are less than half the supply apart fails the bench with the instance and the read named. The smallest separation was 869 mV (slow_cold) over the four corners, with no read at which the SR latch had not followed (``latch_split_min_mv``, ``latch_q_late_reads``; failure note "Latch search read through a held SR latch").
+     - model_yield at every corner (model).
+   * - one model seed
+     - The model used one mismatch seed at every corner, so its four spreads were one sample of 30 draws.
+     - minor
+     - The channel and latch runs take seeds 11 and 12 at typ, 21 and 22 at slow_hot, 31 and 32 at slow_cold and 41 and 42 at fast_cold, and the 200 search draws start at 1000, 2000, 3000 and 4000 (printed as ``channel_seed``, ``latch_seed`` and ``draw_seed``).
+     - the model at every corner.
+   * - model gain run
+     - The model's transistor gain run was a shorter copy of the gain bench.
+     - minor
+     - It stays a copy of the gain bench's stimulus and settings, in three phases of 40 ns. The 270 deg phase is left out, because the offset and the tone's own DC term are equal in every phase (21.7739 against 21.7738 dB on the same four runs at typ; failure note "Model bench cost").
+     - model_gain at every corner.
+   * - R32
+     - The search bench kept only the last fall of ``cal`` and ``strobe_en``, so an RTL change that toggles ``cal`` every period in receive passed it (0 failures of 179,520) and the reset test.
+     - serious
+     - A reference model of the search steps on every edge of the logic clock, and all ten output bits are compared with it 1 ps after every rising and falling edge, during the search and for four periods after ``done``. An output that changes between edges fails. Mid-search resets now come after each of edges 1 to 9. The change is kept as a test case and gives 112,200 failures of 1,547,083 checks (failure note "Search bench blind to the outputs in receive").
+     - logic_bench, and the logic tests on that case and on the fault sar_sync_bypass.
+   * - R33
+     - The SDC's window for ``cmp`` was measured by no bench, and the d_cosim delay of 50 ps was below the routed clock-to-output.
+     - serious
+     - The timing bench measures the latch on 10 uV at 0.444 to 1.339 ns, the strobe at 0.063 to 0.138 ns and the delayed clock at 3.95 to 6.46 ns (four corners, schematic, ``signoff sim``). The SDC now allows 0.2, 1.6 and 3.7 to 6.8 ns, and the flow keeps 1.095 ns of setup and 0.131 ns of hold slack. The d_cosim delay is 0.82 ns, the routed slow corner's latest output. Calibrate at typ moved ``cal_ns`` from 444.37 to 445.13 ns and the residual by under 0.001 mV (failure notes "Latch and delayed clock outside the SDC's window" and "d_cosim delay below the routed logic").
+     - timing_latch, timing_strobe, timing_delayed_late and timing_delayed_early at every corner; the flow's slack rows.
+   * - R34
+     - The datasheet gave no input impedance, pin loads, output common mode, output impedance, swing, bandwidth over corners, clock range, power-down or Q-channel sharing.
+     - serious
+     - Three short benches outside CI give the direct and image input impedance at 2.44 GHz from two RF phases, the LO and clk pin loads with the 50 ohm, 30 ps source, and the transimpedance, bandwidth, output impedance and static-HD3 swing in receive. The output common mode comes from the calibrate runs. The datasheet states that the search has been run at 20 MHz only, that there is no power-down, and that the Q channel shares nothing.
+     - the datasheet's integration table (``make integration``, run by ``make datasheet``).
+   * - R35
+     - The README's figures drifted from the generated tables.
+     - minor
+     - ``make datasheet`` writes the README's results table between two markers from the same run as the datasheet's tables. The rest of the README stays hand-written.
+     - ``make datasheet``; the README test.
+   * - R36
+     - One area ratio (10.63) hid a 4.75 to 11.16 spread, and the total was printed to five digits.
+     - minor
+     - Each undrawn cell is estimated from the lowest to the highest drawn-cell ratio, and the estimates and the total are rounded to two significant digits.
+     - the datasheet's area table.
+   * - R37
+     - Two builds collided in the kit's PCell preprocessing.
+     - serious
+     - Each drawing process gets its own TMPDIR under ``build/tmp/``. Two fresh clones running ``make -j3 gds`` at once failed in 3 of 3 tries on b2cd0c0 and passed in 3 of 3 on 3fb247b, and a plain ``make gds`` in both at once passed too (failure note "PCell preprocessing in a shared temp folder").
+     - two ``make gds`` at once in two clones.
+   * - revision 4, logic
+     - The logic's README said that the flop behind ``cal`` has no reset, the reset test never stopped the clock, and mid-search resets came only 3 to 8 edges after release.
+     - minor
+     - The README is corrected (the flop is reset by the synchronised reset). The reset test also asserts reset before the clock has ever run and after the clock stops high in mid-search, and a test case without that reset is counted there. Mid-search resets come after each of edges 1 to 9.
+     - logic_reset, logic_bench and the logic tests.
+   * - revision 4, datasheet
+     - The calibration plot hid its raw trace and did not label the release, the plot code typed in limits, a comment in ``lo_buf`` gave 1.47 mA a phase, and several documents cited the plan.
+     - minor
+     - The plot draws the raw trace over the average with an inset of the last ten LO periods and labels the release, the plot code reads every limit from the limits files, the comment gives the 0.67 mA of the supply run, and the documents no longer cite the plan.
+     - ``make datasheet``.
