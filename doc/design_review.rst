@@ -30,7 +30,7 @@ The architecture was reviewed before design by readers who worked concrete cases
    * - R4
      - CI over 120 minutes on two cores.
      - serious
-     - 106 to 153 minutes on two cores by the CPU totals of the last two CI runs, see R27. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20), and to 7.4 with ``xtrtol=7``. The drawn cells' parallel fingers are merged before simulation, which keeps the extracted OTA at its schematic's 39 MOS.
+     - 106 to 153 minutes on two cores by the CPU totals of the last two CI runs, see R27. A calibrate run at slow_cold fell from 29.8 to 10.5 CPU-minutes, measured side by side on this machine (see R20), and to 7.4 with ``xtrtol=7``. The drawn cells' parallel fingers are merged before simulation, which keeps the extracted OTA at its schematic's 39 MOS. The present figures are under R38.
      - the CPU total that every CI run prints.
    * - R5
      - Corner runs never exercise the search.
@@ -232,6 +232,11 @@ The architecture was reviewed before design by readers who worked concrete cases
      - serious
      - Each drawing process gets its own TMPDIR under ``build/tmp/``. Two fresh clones running ``make -j3 gds`` at once failed in 3 of 3 tries on b2cd0c0 and passed in 3 of 3 on 3fb247b, and a plain ``make gds`` in both at once passed too (failure note "PCell preprocessing in a shared temp folder").
      - two ``make gds`` at once in two clones.
+   * - R38
+     - The same simulations took 212 to 305 CPU-minutes on the 2.0 GHz Xeon from day to day, 106 to 153 minutes on two cores.
+     - serious
+     - The gain bench runs at ``reltol=5e-3`` with a 20 ps step (within 0.01 dB of the old setting at the four corners, 0.59 of its CPU side by side), the step bench on a fixed 12 ps grid at ``reltol=5e-3``, 8 ps at 1.32 V (trial error within 0.025 mV of ``reltol=2e-4`` and 0.007 mV of 1e-4 at fast_cold, 0.52 of its CPU), and the model's block runs skip their failing first Newton attempt (3.6 to 3.9 CPU-minutes a corner against 5.5). No saving was found for the calibrate runs: steps of 25 to 34 ps moved the residual by up to 5 mV, gear integration by 2.9 mV, and looser Newton tolerances saved 2 % or nothing. The calibrate run at fast_cold now takes a 10 ps step, because the 20 ps step read its offsets 0.65 to 0.73 mV high against 10 and 5 ps runs. The CI run on ed9d1d9 took 229.8 CPU-minutes in 36 minutes on 8 cores, about 115 minutes on two, against a budget of 150 CPU-minutes that stays missed (failure notes "CI time on two cores" and "Model bench cost").
+     - the CPU total that every CI run prints; the pending list.
    * - revision 4, logic
      - The logic's README said that the flop behind ``cal`` has no reset, the reset test never stopped the clock, and mid-search resets came only 3 to 8 edges after release.
      - minor

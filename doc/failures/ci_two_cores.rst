@@ -137,3 +137,8 @@ Each attempt was run against the deck's 20 ps setting at typ and fast_cold, the 
      - no
 
 A coarser step moves the residual erratically, by up to 5 mV, so the maximum step is not a lever for this deck. The iterations a point (3.7 to 4.0) did not respond to looser tolerances. The deck's length is set by the reconnection tail of the mismatch samples, which must move under 1 mV over the last R_F C_F, and the drift rule of the design review's R12 stays. No saving was found for the calibrate runs, and their budget of 85 CPU-minutes is missed.
+
+Result
+------
+
+The CI run on ed9d1d9, with these changes, took 229.8 CPU-minutes in 36 minutes on 8 cores of the same Xeon, about 115 minutes on two cores of that speed. The model bench printed 3.6 to 3.9 CPU-minutes a corner, and 3.7 to 4.1 under its planted fault. By the wall time of the run folders, the calibrate runs took about 137.5 CPU-minutes, the step bench 35.0, the gain bench 10.8, the model with its fault 30.4 (printed) and everything else 16.0. The budget of 150 CPU-minutes is missed, mostly by the calibrate runs, for which no saving was found, and by the model, and it stands in the pending list. A machine that runs this day's total at a fifth less speed on two cores passes 120 minutes.

@@ -23,7 +23,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the two modes, the calibrat
 
 ## Results
 
-mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (CI run on commit fc300ee, see "CI time") at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. The model rows come from the behavioural model, set against its own transistor run at each corner, and the logic rows from the RTL and the routed logic. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every transistor row, because not every cell is drawn.
+mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (CI run on commit ed9d1d9, see "CI time") at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. The model rows come from the behavioural model, set against its own transistor run at each corner, and the logic rows from the RTL and the routed logic. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every transistor row, because not every cell is drawn.
 
 <!-- results table: written by make datasheet, edit datasheet/readme.py instead -->
 
@@ -67,35 +67,37 @@ The table is written by `make datasheet` (`python3 -m datasheet`) from the CI ru
 
 ![calibration at typ](doc/datasheet_calibration.png)
 
-The plot is the calibration transient at typ with the extracted core, written by `make datasheet` from the CI run on fc300ee. The untrimmed offset is small and positive, so the search takes the negative sign, tries every bit and ends at code 0; the half unit then moves the output by half a step.
+The plot is the calibration transient at typ with the extracted core, written by `make datasheet` from the CI run on ed9d1d9. The untrimmed offset is small and positive, so the search takes the negative sign, tries every bit and ends at code 0; the half unit then moves the output by half a step.
 
 Outside CI, `make crossed` runs the short benches at four crossings of process, supply, temperature and passives, and the loop and step benches also at each crossing moved to 1.08 V and 85 C ("Crossed corners" in `doc/`). `make rfamp` runs the self-mixing cases at typ at a tighter solver tolerance ("Self-mixing cases"). Both record misses as well as passes; the misses at the crossings are in the pending list.
 
 ### Model
 
-The model bench (`model/`, bench `model`) runs its own block simulations at the corner and then the model. The gain part solves one side of the running quad over one LO period, with each switch's conductance taken from its gate waveform, rf_cap and the RF-node capacitance in series with the 200 ohm source, R_F at the corner and the loop's finite gain. The search part runs the search logic over 200 fixed-seed draws with the measured DAC steps, the calibration loop's settling and tracking tail, the latch's trip-point spread and noise, the untrimmed offset formed as the OTA's input offset times the running LO's noise gain plus the current offsets through R_F, and the mode shift. The latch noise is an estimate from `.noise`. The figures below are from the model bench in the CI run on fc300ee.
+The model bench (`model/`, bench `model`) runs its own block simulations at the corner and then the model. Its DAC run comes first, and the operating point of that run at code 0 in calibration mode with the LO held gives the virtual-ground level and the output common mode (`vg_mv`, `out_cm_mv`), at which the feedback network, the latch, the quad, rf_cap and the LO buffers are run. The gain part solves one side of the running quad over one LO period, with each switch's conductance taken from its gate waveform, rf_cap and the RF-node capacitance in series with the 200 ohm source, R_F at the corner and the loop's finite gain. The search part runs the search logic over 200 fixed-seed draws with the measured DAC steps, the calibration loop's settling and tracking tail, the latch's trip-point spread and noise, the untrimmed offset formed as the OTA's input offset times the running LO's noise gain plus the current offsets through R_F, and the mode shift. The latch search takes each decision from the StrongARM's outputs, and a read at which they are less than half the supply apart fails the bench. The channel and latch draws and the 200 search draws have fixed seeds of their own at each corner. The transistor gain is the gain bench's stimulus and settings in three phases of 40 ns. The latch noise is an estimate from `.noise`. The figures below are from the model bench in the CI run on ed9d1d9.
 
-| corner | R_F | R_on | noise gain | gain, model | gain, transistors (4 x 40 ns) | error | untrimmed offset, sigma | trip point, sigma | yield | CPU |
+| corner | R_F | R_on | noise gain | gain, model | gain, transistors (3 x 40 ns) | error | untrimmed offset, sigma | trip point, sigma | yield | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2701 ohm | 34.1 ohm | 20.9 | 21.91 dB | 21.77 dB | 0.13 dB | 33.9 mV | 2.42 mV | 100 % | 6.2 min |
-| slow_hot | 2992 ohm | 50.3 ohm | 20.1 | 21.81 dB | 21.62 dB | 0.19 dB | 32.3 mV | 2.41 mV | 100 % | 6.1 min |
-| slow_cold | 2941 ohm | 47.4 ohm | 20.0 | 21.92 dB | 21.79 dB | 0.13 dB | 29.9 mV | 2.15 mV | 100 % | 6.2 min |
-| fast_cold | 2419 ohm | 25.3 ohm | 20.1 | 21.53 dB | 21.42 dB | 0.11 dB | 32.5 mV | 2.44 mV | 100 % | 6.6 min |
+| typ | 2701 ohm | 34.1 ohm | 20.9 | 21.91 dB | 21.77 dB | 0.14 dB | 33.9 mV | 2.46 mV | 100 % | 3.9 min |
+| slow_hot | 2992 ohm | 50.3 ohm | 20.1 | 21.81 dB | 21.62 dB | 0.19 dB | 32.6 mV | 2.58 mV | 100 % | 3.7 min |
+| slow_cold | 2941 ohm | 47.4 ohm | 20.0 | 21.92 dB | 21.78 dB | 0.14 dB | 33.9 mV | 1.77 mV | 100 % | 3.9 min |
+| fast_cold | 2419 ohm | 25.3 ohm | 20.1 | 21.53 dB | 21.42 dB | 0.11 dB | 32.4 mV | 2.81 mV | 100 % | 3.6 min |
 
-The model also predicts the residuals of the 10 transistor mismatch samples from their offsets before trim, with the parameters of the same run at typ (`make model-compare`). It ends at the same code as the transistors in every sample, and its residuals are within 1.92 mV of theirs.
+The model also predicts the residuals of the 10 transistor mismatch samples from their offsets before trim, with the parameters of the same run at typ (`python3 -m model.compare` on that run's values and model output, which `make model-compare` does after a model run of its own). It ends at the same code as the transistors in every sample, and its residuals are within 1.92 mV of theirs.
 
 | sample | before trim | model residual | transistor residual |
 |---|---|---|---|
-| 1 | -36.76 mV | -2.05 mV | -2.79 mV |
-| 2 | 2.89 mV | -2.20 mV | -2.52 mV |
-| 3 | -3.87 mV | 1.07 mV | 0.81 mV |
+| 1 | -36.78 mV | -2.07 mV | -2.79 mV |
+| 2 | 2.90 mV | -2.19 mV | -2.52 mV |
+| 3 | -3.86 mV | 1.08 mV | 0.81 mV |
 | 4 | 19.00 mV | 3.98 mV | 3.37 mV |
 | 5 | -16.98 mV | -2.11 mV | -1.71 mV |
-| 6 | 106.85 mV | 2.56 mV | 2.87 mV |
-| 7 | -33.07 mV | 1.64 mV | 1.61 mV |
-| 8 | 0.77 mV | -4.32 mV | -6.24 mV |
-| 9 | -69.23 mV | -4.76 mV | -4.18 mV |
+| 6 | 106.86 mV | 2.57 mV | 2.87 mV |
+| 7 | -33.08 mV | 1.63 mV | 1.62 mV |
+| 8 | 0.78 mV | -4.31 mV | -6.24 mV |
+| 9 | -69.23 mV | -4.77 mV | -4.18 mV |
 | 10 | -18.83 mV | -3.96 mV | -4.43 mV |
+
+At typ the untrimmed offsets of the model's 30 channel draws have a sigma of 33.9 mV and run from -73.4 to 108.0 mV, beside -69.2 to 106.9 mV before trim in the 10 transistor samples.
 
 ### Logic
 
@@ -105,7 +107,7 @@ The search bench compares every output with a reference model of the search one 
 
 ### Drawn cells
 
-mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run on fc300ee.
+mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run on ed9d1d9.
 
 | cell | area | wiring | row | extracted, four corners |
 |---|---|---|---|---|
@@ -119,7 +121,18 @@ The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 
 
 ### CI time
 
-The CI run on fc300ee took 47 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, 305.1 CPU-minutes in all; `.ci/run` prints both at its end. A second whole run on 7a2ce43, which changes only the docs and the datasheet's generator, gave the same figures in 272.6 CPU-minutes and 41 minutes, with the model bench at 5.3 to 5.5 CPU-minutes a corner. The CI run on 0783808, with the same simulations, took 212.1 CPU-minutes in 31 minutes on the same machine, and one on f79981b 241.0 CPU-minutes. The model bench, whose code did not change between them, printed 3.9 to 4.1 CPU-minutes a corner in the run on 0783808 and 6.1 to 6.6 in the run on fc300ee, and the calibrate deck at typ took 534 CPU-seconds without the progress pauses and 518 with them, side by side after that run. The total therefore moves with the machine's speed on the day, by up to 45 %. On 8 cores CI ends well within its 120 minutes. On a 2-core machine the run on fc300ee would take about 153 minutes, over the limit, and the one on 0783808 about 106. The calibrate deck's `xtrtol=7` (failure note "Calibrate cost after the DAC rebuild"), the step bench's `reltol=2e-4` (failure note "Trial error against an unsettled level") and the gain bench's four phases of 80 ns made the room for the model and the logic, and the failure note "CI time on two cores" gives what is left. The next saving must come from the calibrate runs.
+The CI run on ed9d1d9 took 229.8 CPU-minutes in 36 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, which `.ci/run` prints at its end. On a two-core machine of the same speed that is about 115 minutes, against the limit of 120. The split below gives the model bench's own CPU figure (`cpu_min`, printed by each run) and divides the rest of the total, the tests and the build included, over the other benches by the wall time of their run folders.
+
+| item | runs | CPU-minutes | budget |
+|---|---|---|---|
+| calibrate (4 corners, 10 samples, 2 boundary rows) | 16 | 137.5 | 85 |
+| step | 5 | 35.0 | 28 |
+| gain | 4 | 10.8 | 14 |
+| model at four corners, and the rerun of its fault | 8 | 30.4 | 12 |
+| loop with the rerun of its fault, startup, hd3, modes, noise, timing, the three drawn cells, logic and flow, tests and build | | 16.0 | 11 |
+| total | | 229.8 | 150 |
+
+The step bench now runs on a fixed 12 ps grid at `reltol=5e-3` (8 ps at 1.32 V), the gain bench at `reltol=5e-3` with a 20 ps step, and the model's block runs skip their failing first Newton attempt. Each change was checked against the setting it replaced, side by side, and cut the step and gain runs to about half and a model run by about a third (failure notes "CI time on two cores" and "Model bench cost"). The calibrate runs found no saving: every coarser step or looser tolerance tried moved the residual or saved nothing, and the run at fast_cold now takes a 10 ps step, because the 20 ps step read its offsets 0.65 to 0.73 mV high against 10 and 5 ps runs. The budget of 150 CPU-minutes is missed, and the total moves with the machine's speed on the day (212 to 305 CPU-minutes for the same simulations on this Xeon before these changes), so a slower two-core machine would pass 120 minutes. This stands in the pending list.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
