@@ -93,7 +93,10 @@ class Results:
         words = "missed"
         if len(missed) < len(figures):
             words += " at " + (", ".join(missed[:-1]) + " and " if len(missed) > 1 else "") + missed[-1]
-        if re.search(rf"^(\S+:spec:{key}|stretch_{key})\s", self.pending, re.MULTILINE):
+        row = re.search(rf"^(\S+:spec:{key}|stretch_{key})\s.*$", self.pending, re.MULTILINE)
+        if row and "attempt 3 of 3" in row.group(0):
+            words += " after three attempts"
+        if row:
             words += ", pending"
         return words
 
@@ -102,7 +105,8 @@ class Results:
         figures = self.samples(key) if spec.get("samples") else self.corners(key)
         where, value = worst(spec, figures)
         numbers = figures.values()
-        span = quantity(f"{text(min(numbers), digits)} to {text(max(numbers), digits)}", unit)
+        low, high = text(min(numbers), digits), text(max(numbers), digits)
+        span = quantity(f"{low} to {high}", unit) if low != high else quantity(low, unit) + " everywhere"
         return [figure, limit(spec, unit), quantity(text(value, digits), unit) + f" ({where})", span + extra,
                 self.status(key, figures)]
 

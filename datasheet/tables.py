@@ -24,7 +24,7 @@ CHARACTERISTICS = {
     "Conversion": [
         Line("DC conversion gain", "RF tone at the LO frequency, four phases, C_F removed", "gain", "dB", 2),
         Line("DC conversion gain", "the same, gain part of the model", "model.gain_model_db", "dB", 2, MODEL),
-        Line("model gain error", "model against its own 4 x 40 ns transistor run", "model_gain", "dB", 2, MODEL),
+        Line("model gain error", "model against its own 3 x 40 ns transistor run", "model_gain", "dB", 2, MODEL),
         Line("HD3", "1 MHz, 600 mVpp differential, switches held on in one phase", "hd3", "dBc", 1),
         Line("output swing of the HD3 run", "differential", "hd3_swing", "mVpp", 0),
         Line("output noise, 10 kHz to 1 MHz", ".noise estimate, switches biased on, 200 ohm at the quad",

@@ -33,7 +33,7 @@ def test_rows_in_the_readme_wording(run):
     assert rows["catch-up slot, `done` to the fall of `cal`"][1] == "24.3 ns (typ)"
     assert rows["MSB step, calibration mode, LO running"][1] == "279.2 mV (slow_hot)"
     assert rows["MSB trial error at the strobe, 40 ns after the step"] == [
-        "2.5 mV (project row)", "3.19 mV (slow_hot)", "1.41 to 3.19 mV", "missed at slow_hot, pending"]
+        "2.5 mV (project row)", "3.19 mV (slow_hot)", "1.41 to 3.19 mV", "missed at slow_hot after three attempts, pending"]
     assert rows["supply current after calibration"] == [
         "5.5 mA", "4.05 mA (typ)", "judged at typ, 2.94 to 4.38 mA over corners", "met"]
     assert rows["HD3 at 600 mVpp, 1 MHz, extracted core"][1] == "-82.0 dBc (slow_hot)"

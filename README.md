@@ -27,19 +27,19 @@ mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted ne
 
 <!-- results table: written by make datasheet, edit datasheet/readme.py instead -->
 
-The table is written by `make datasheet` (`python3 -m datasheet`) from the CI run on fc300ee, the run behind the datasheet's tables.
+The table is written by `make datasheet` (`python3 -m datasheet`) from the CI run on ed9d1d9, the run behind the datasheet's tables.
 
 | figure | limit | worst | range | status |
 |---|---|---|---|---|
-| residual offset after trim | -25 to 25 mV | -3.12 mV (slow_hot) | -3.12 to -2.75 mV, 1.72 to 3.07 mV before trim | met |
+| residual offset after trim | -25 to 25 mV | -3.39 mV (fast_cold) | -3.39 to -2.85 mV, 1.72 to 2.39 mV before trim | met |
 | residual offset, 10 mismatch samples | -25 to 25 mV | -6.24 mV (sample 8) | -6.24 to 3.37 mV, -69.2 to 106.9 mV before trim | met |
-| offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 6.76 mV (sample 10) | 2.87 to 4.07 mV over corners, 0.10 to 6.76 mV in the samples | met |
-| residual at the MSB boundary, slow_cold, untrimmed +252.5 and -248.9 mV | -25 to 25 mV (project rows) | +3.86 mV | +3.86 and -0.48 mV, codes -28 and +28 | met |
-| calibration time, reset released just after a delayed clock edge | 500 ns | 445.8 ns (slow_hot) | 443.3 to 445.8 ns | met |
+| offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 6.77 mV (sample 10) | 2.87 to 4.07 mV over corners, 0.12 to 6.77 mV in the samples | met |
+| residual at the MSB boundary, slow_cold, untrimmed +252.5 and -248.9 mV | -25 to 25 mV (project rows) | +3.85 mV | +3.85 and -0.47 mV, codes -28 and +28 | met |
+| calibration time, reset released just after a delayed clock edge | 500 ns | 446.5 ns (slow_hot) | 444.0 to 446.5 ns | met |
 | catch-up slot, `done` to the fall of `cal` | 20 to 30 ns (project row) | 24.3 ns (typ) | 24.3 to 24.6 ns | met |
-| time at the opposite code polarity | 0 ns (project row) | 0 ns | 0 ns at every corner | met |
-| supply current after calibration | 5.5 mA | 4.05 mA (typ) | typ only; 2.94 to 4.38 mA over corners | met |
-| DC conversion gain, capacitor removed | 18 to 24 dB | 21.44 dB (fast_cold) | 21.44 to 21.86 dB | met |
+| time at the opposite code polarity | 0 ns (project row) | 0 ns (typ) | 0 ns everywhere | met |
+| supply current after calibration | 5.5 mA | 4.05 mA (typ) | judged at typ, 2.94 to 4.36 mA over corners | met |
+| DC conversion gain, capacitor removed | 18 to 24 dB | 21.85 dB (slow_cold) | 21.44 to 21.85 dB | met |
 | HD3 at 600 mVpp, 1 MHz, extracted core | -45 dBc | -82.0 dBc (slow_hot) | -90.5 to -82.0 dBc | met |
 | receive loop margin | 50 deg | 77.6 deg (fast_cold) | 77.6 to 86.4 deg | met |
 | calibration loop margin | 45 deg | 54.0 deg (fast_cold) | 54.0 to 59.8 deg | met |
@@ -49,18 +49,22 @@ The table is written by `make datasheet` (`python3 -m datasheet`) from the CI ru
 | loaded DC gain of the OTA | 60 dB (project row) | 63.9 dB (slow_hot) | 63.9 to 71.4 dB | met |
 | loaded DC gain at fast_cold moved to 1.08 V and 85 C | 60 dB (project row) | 61.4 dB | one case | met |
 | MSB step, calibration mode, LO running | 270 to 370 mV (project row) | 279.2 mV (slow_hot) | 279.2 to 357.4 mV | met |
-| MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 3.20 mV (slow_hot) | 1.41 to 3.20 mV | missed at slow_hot after three attempts, pending |
-| MSB trial error at fast_cold moved to 1.08 V and 85 C | 2.5 mV (project row) | 2.26 mV | both signs | met |
+| MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 3.19 mV (slow_hot) | 1.43 to 3.19 mV | missed at slow_hot after three attempts, pending |
+| MSB trial error at fast_cold moved to 1.08 V and 85 C | 2.5 mV (project row) | 2.27 mV | both signs | met |
 | output shift between modes at a fixed code, 10 samples | 3 mV (project row) | 0.0005 mV | under 0.001 mV | met |
 | start-up after a 10 us supply ramp | 2 us | 0 us | settled as the ramp ends | met |
-| calibration step time constant, LO running | | 7.03 ns (slow_cold) | 4.21 to 7.03 ns | printed as tau_ns |
+| calibration step time constant, LO running |  | 7.03 ns (slow_cold) | 4.25 to 7.03 ns | printed as tau_ns |
 | output noise, 10 kHz to 1 MHz, .noise estimate with the switches biased on and the source at the quad | 0.3 mVrms (stretch) | 0.482 mVrms (slow_hot) | 0.360 to 0.482 mVrms | missed, pending |
 | model DC conversion gain against its transistor run | 0.5 dB | 0.19 dB (slow_hot) | 0.11 to 0.19 dB | met |
 | model draws within 25 mV after trim, 200 draws a corner | 99 % | 100 % | 100 % at every corner, no misses | met |
-| failed checks of the self-checking search bench, RTL in Verilator | 0 | 0 of 179,520 | one run | met |
+| latch clock to output, 10 uV input at the channel's output common mode | 1.6 ns (project row) | 1.339 ns (slow_cold) | 0.444 to 1.339 ns | met |
+| clk_buf delay, clk pin to the strobe | 0.2 ns (project row) | 0.138 ns (slow_hot) | 0.063 to 0.138 ns | met |
+| clk_buf delay, clk pin to the delayed clock, latest edge | 6.8 ns (project row) | 6.46 ns (slow_hot) | 3.97 to 6.46 ns | met |
+| clk_buf delay, clk pin to the delayed clock, earliest edge | 3.7 ns (project row) | 3.95 ns (fast_cold) | 3.95 to 6.25 ns | met |
+| failed checks of the self-checking search bench, RTL in Verilator | 0 | 0 of 1,479,763 | one run | met |
 | unknown outputs after reset, RTL in Icarus | 0 | 0 | one run | met |
 | routing and antenna violations after the stock flow | 0 | 0 | one run | met |
-| setup slack, worse of the slow and fast Liberty corners, 5 % derate | 0 ns | 2.095 ns (slow) | 2.095 and 2.580 ns | met |
+| setup slack, worse of the slow and fast Liberty corners, 5 % derate | 0 ns | 1.095 ns (slow) | 1.095 and 1.580 ns | met |
 | hold slack, worse of the two corners | 0 ns | 0.131 ns (fast) | 0.131 and 0.311 ns | met |
 
 <!-- end of the results table -->
