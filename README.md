@@ -151,7 +151,7 @@ Two commands do all the set-up on a fresh machine from a clone:
 
 `make gds` draws mixer_quad, ota and cmfb into `build/gds/`, `make extracted` writes their extracted netlists with the parallel fingers merged (`build/extracted/`), and `make layout-png` renders the pictures in `doc/`. `make signoff` runs the whole sign-off, as CI does. `make sizing` writes the gm/ID tables that the device sizes come from (`build/sizing/gmid_<corner>.csv`), and `make benches` runs gain, hd3, noise, startup, loop and modes at one corner (`CORNER=slow_cold`). `make crossed` and `make rfamp` run the recorded cases outside CI. `make model` runs the model bench at one corner (`MODEL_CORNER=typ`), and `make model-compare` sets the model's residuals beside those of the mismatch samples in a full run's `spec/values.csv`. `make logic-bench` runs the search bench and the reset test, and `make flow` the stock flow (`logic/README.md`). `make integration` runs the integrator's benches (rf_pins, clk_pin and baseband) at the four corners outside CI, through `signoff/integration/integration.toml`, in about 2 CPU-minutes a corner. `make datasheet` runs it first, then writes the datasheet's plots and tables into `doc/` and the results table of this README from a whole sign-off run in `build/` (or in `DATASHEET_BUILD`), after one more calibrate run at typ with a 0 V source in each block's supply, which takes about 7 CPU-minutes.
 
-`make calibrate` took 7 minutes 15 seconds (432 CPU-seconds, one ngspice thread) on the 8-core Intel Xeon at 2.00 GHz of the CI runs, while other runs loaded the machine.
+`make calibrate` took 7 minutes 41 seconds (462 CPU-seconds, one ngspice thread) on a3ed892 on the 8-core Intel Xeon at 2.00 GHz of the CI runs, while other runs loaded the machine, and printed a residual of -3.03 mV at code 0 after 445.1 ns.
 
 The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with its stock flow at `$FLOW_HOME`, the ihp-sg13g2 kit under `$PDK_ROOT`, and `$PYTHON_EXE`, a Python with KLayout's `klayout` module, into which the build installs gdstk from the package index. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
