@@ -3,9 +3,10 @@ current_design sar_trim
 set clk_period 50.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# Analog timing from the timing bench at the four corners (schematic): the strobe follows the clk
-# pin of clk_buf by 0.06 to 0.14 ns, the latch resolves a 10 uV input 0.44 to 1.34 ns after the
-# strobe, and the delayed copy that reaches this clk pin follows the clk pin by 3.95 to 6.46 ns.
+# Analog timing from the timing bench at the four corners (schematic, CI run on ed9d1d9): the
+# strobe follows the clk pin of clk_buf by 0.06 to 0.14 ns, the latch resolves a 10 uV input 0.44
+# to 1.34 ns after the strobe, and the delayed copy that reaches this clk pin follows the clk pin by
+# 3.95 to 6.46 ns.
 # The window below holds those with margin, and the bench's rows hold the circuit to it. The
 # earliest strobe and decision are taken as 0, which only lowers the hold-side input delay.
 set strobe_max 0.2

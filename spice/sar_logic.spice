@@ -11,8 +11,9 @@ abridge_in [rst_n_buf cmp_buf clk_buf] [rst_n_d cmp_d clk_d] sar_logic_in ; one 
 
 * search logic
 * the delay is the routed logic's latest clock to output, clock tree and 5 % derate included, at
-* the slow liberty corner of the flow's timing reports (0.82 ns, against 0.51 ns at typ and 0.34 ns
-* at fast), because the latest code change leaves each trial the least time to settle
+* the slow liberty corner of the flow's timing reports (report.tcl in the ci run on ed9d1d9: 0.82 ns,
+* against 0.51 ns at typ and 0.34 ns at fast), because the latest code change leaves each trial the
+* least time to settle
 acosim [rst_n_d cmp_d clk_d] [done_d cal_d strobe_en_d sign_d m5_d m4_d m3_d m2_d m1_d m0_d] sar_logic_trim
 .model sar_logic_trim d_cosim(simulation="$ROOT/build/logic/sar_trim_cosim.so" delay=820p)
 
