@@ -1,5 +1,6 @@
 import re
 
+from datasheet.tables import within
 from datasheet.values import CORNERS, DatasheetError
 
 BEGIN = "<!-- results table: written by make datasheet, edit datasheet/readme.py instead -->"
@@ -55,11 +56,6 @@ def worst(spec, figures):
     return min(figures.items(), key=lambda item: margin(spec, item[1]))
 
 
-def met(spec, values):
-    low, high = spec.get("min"), spec.get("max")
-    return all((low is None or value >= low) and (high is None or value <= high) for value in values)
-
-
 class Results:
     def __init__(self, values, specs, pending=""):
         self.values = values
@@ -87,9 +83,9 @@ class Results:
 
     def status(self, key, figures):
         spec = self.spec(key)
-        if met(spec, figures.values()):
+        if within(spec, figures.values()):
             return "met"
-        missed = [where for where, value in figures.items() if not met(spec, [value])]
+        missed = [where for where, value in figures.items() if not within(spec, [value])]
         words = "missed"
         if len(missed) < len(figures):
             words += " at " + (", ".join(missed[:-1]) + " and " if len(missed) > 1 else "") + missed[-1]
@@ -140,7 +136,7 @@ class Results:
             before.append(self.values.printed_in(folder, "before_mv"))
             codes.append(self.values.printed_in(folder, "code"))
         worst_value = max(residuals, key=abs)
-        status = "met" if all(met(spec, [value]) for (_, spec), value in zip(rows, residuals)) else "missed"
+        status = "met" if all(within(spec, [value]) for (_, spec), value in zip(rows, residuals)) else "missed"
         return [f"residual at the MSB boundary, {corner}, untrimmed {signed(before[0], 1)} and "
                 f"{signed(before[1], 1)} mV", limit(rows[0][1], "mV", plural=True), f"{signed(worst_value, 2)} mV",
                 f"{signed(residuals[0], 2)} and {signed(residuals[1], 2)} mV, codes {codes[0]:+.0f} and "

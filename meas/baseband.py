@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from meas import cli, raw
-from meas.signals import MeasureError
+from meas.signals import MeasureError, fall_3db
 
 HD3_LIMIT_DBC = -45.0
 POINTS = 1024
@@ -62,14 +62,7 @@ def bandwidth(frequency, response):
         raise MeasureError("frequency sweep needs three or more rising points")
     if abs(magnitude[1] / magnitude[0] - 1) > FLAT:
         raise MeasureError(f"response not flat at {frequency[0]:.4g} Hz, start the sweep lower")
-    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
-    if len(below) == 0:
-        raise MeasureError("response never falls 3 dB in the sweep")
-    index = below[0]
-    low, high = np.log(frequency[index - 1]), np.log(frequency[index])
-    level = 20 * np.log10(magnitude[index - 1:index + 1] / magnitude[0])
-    fraction = (-20 * math.log10(math.sqrt(2)) - level[0]) / (level[1] - level[0])
-    return magnitude[0], math.exp(low + fraction * (high - low))
+    return magnitude[0], fall_3db(frequency, magnitude)
 
 
 def output_impedance(frequency, response, at):

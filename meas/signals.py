@@ -30,6 +30,19 @@ def crossings(t, v, level, rising=True):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def fall_3db(frequency, magnitude):
+    # first frequency 3 dB under the first point, interpolated in dB on a log frequency scale
+    frequency = np.asarray(frequency, dtype=float).real
+    magnitude = np.abs(np.asarray(magnitude))
+    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
+    if len(below) == 0:
+        raise MeasureError("response never falls 3 dB in the sweep")
+    index = below[0]
+    low, high = 20 * np.log10(magnitude[index - 1:index + 1] / magnitude[0])
+    fraction = (-20 * math.log10(math.sqrt(2)) - low) / (high - low)
+    return float(frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** fraction)
+
+
 def edge_time(t, v, level, rising=True, after=None):
     times = crossings(t, v, level, rising)
     if after is not None:

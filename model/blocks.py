@@ -6,6 +6,7 @@ import numpy as np
 from meas import raw
 from meas.gain import output_dc
 from meas.loop import tian_loop_gain, unity_crossings
+from meas.signals import MeasureError, fall_3db
 from model import spice
 from model.gain import LO_HZ, ModelError
 
@@ -180,14 +181,10 @@ def ota_figures(folder):
     for mode, name in ((0, "rx"), (1, "cal")):
         frequency, loop, _ = loop_run(folder, f"ota_{mode}")
         low = abs(loop[0])
-        below = np.nonzero(np.abs(loop) < low / math.sqrt(2))[0]
-        if len(below) == 0 or below[0] == 0:
-            raise ModelError(f"ota {name}: no dominant pole in the swept band")
-        i = below[0]
-        # the -3 dB point, interpolated on a log scale
-        a, b = 20 * np.log10(np.abs(loop[i - 1:i + 1]))
-        target = 20 * math.log10(low) - 3.0103
-        pole = 10 ** (math.log10(frequency[i - 1]) + (a - target) / (a - b) * math.log10(frequency[i] / frequency[i - 1]))
+        try:
+            pole = fall_3db(frequency, loop)
+        except MeasureError:
+            raise ModelError(f"ota {name}: no dominant pole in the swept band") from None
         figures[f"ota_gain_{name}"] = low
         figures[f"gbw_{name}_hz"] = low * pole
     frequency, loop, output = loop_run(folder, "ota_2")

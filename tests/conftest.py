@@ -90,3 +90,19 @@ def run_ngspice(deck, folder):
 @pytest.fixture
 def raw_writer():
     return write_raw
+
+
+def binary_dac(lsb=10.0):
+    from model import search
+
+    return search.Dac(
+        zero={0: 0.0, 1: 0.0},
+        bits={0: [lsb * 2 ** k for k in range(6)], 1: [-lsb * 2 ** k for k in range(6)]},
+        half={0: lsb / 2, 1: -lsb / 2},
+    )
+
+
+def still():
+    from model import search
+
+    return search.Settling(tau_ns=5.0, tail=0.0, tail_ns=90.0)

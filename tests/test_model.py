@@ -4,23 +4,11 @@ import math
 import numpy as np
 import pytest
 
-from conftest import CASES, figures, run_module
+from conftest import CASES, binary_dac, figures, run_module, still
 from model import gain, search, spice
 from model.gain import LO_HZ
 
 LSB = 10.0
-
-
-def binary_dac(lsb=LSB):
-    return search.Dac(
-        zero={0: 0.0, 1: 0.0},
-        bits={0: [lsb * 2 ** k for k in range(6)], 1: [-lsb * 2 ** k for k in range(6)]},
-        half={0: lsb / 2, 1: -lsb / 2},
-    )
-
-
-def still():
-    return search.Settling(tau_ns=5.0, tail=0.0, tail_ns=90.0)
 
 
 def network(r_f=2700.0, r_on=30.0, c_rf=3e-12, c_node=1e-20, ota_gain=1e12):

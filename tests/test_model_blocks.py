@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import CASES, write_raw
+from conftest import CASES, binary_dac, still, write_raw
 from meas.raw import RawError
 from model import bench, blocks, gain, search, spice
 from model.gain import LO_HZ
@@ -356,19 +356,13 @@ def test_sign_zero_is_counted_from_sign_zeros_level():
 
 def test_first_trial_settles_with_tau():
     # offset 100 mV takes sign 1, the MSB trial steps -320 mV and is e^-8 short of it at the strobe
-    dac = search.Dac(zero={0: 0.0, 1: 0.0}, bits={0: [10.0 * 2 ** k for k in range(6)],
-                                                  1: [-10.0 * 2 ** k for k in range(6)]},
-                     half={0: 5.0, 1: -5.0})
-    loop = search.Settling(tau_ns=5.0, tail=0.0, tail_ns=90.0)
+    dac, loop = binary_dac(), still()
     result = search.run(search.Draw(offset_mv=100.0, trip_mv=0.0, shift_mv=0.0), dac, loop)
     assert result.levels[1] == pytest.approx(-220 + 320 * math.exp(-8), abs=1e-9)
 
 
 def test_shift_is_added_after_the_search():
-    dac = search.Dac(zero={0: 0.0, 1: 0.0}, bits={0: [10.0 * 2 ** k for k in range(6)],
-                                                  1: [-10.0 * 2 ** k for k in range(6)]},
-                     half={0: 5.0, 1: -5.0})
-    loop = search.Settling(tau_ns=5.0, tail=0.0, tail_ns=90.0)
+    dac, loop = binary_dac(), still()
     plain = search.run(search.Draw(offset_mv=37.0, trip_mv=0.0, shift_mv=0.0), dac, loop)
     shifted = search.run(search.Draw(offset_mv=37.0, trip_mv=0.0, shift_mv=1.5), dac, loop)
     assert shifted.code == plain.code

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.signals import (MeasureError, edge_time, mean_over_periods, settle_time, step_tau, worst,
+from meas.signals import (MeasureError, edge_time, fall_3db, mean_over_periods, settle_time, step_tau, worst,
                           worst_abs, worst_max, worst_min)
 
 PERIOD = 1 / 2.44e9
@@ -106,3 +106,16 @@ def test_worst_rejects_bad_input():
         worst_min([1.0, float("nan")])
     with pytest.raises(MeasureError):
         worst([1.0], "largest")
+
+
+@pytest.mark.parametrize("pole", [1e5, 2e5])
+def test_fall_3db_of_a_single_pole(pole):
+    frequency = np.logspace(3, 8, 101)
+    response = 7.0 / (1 + 1j * frequency / pole)
+    assert fall_3db(frequency, response) == pytest.approx(pole, rel=0.01)
+
+
+def test_fall_3db_without_a_fall_fails():
+    frequency = np.logspace(3, 8, 11)
+    with pytest.raises(MeasureError, match="never falls"):
+        fall_3db(frequency, np.ones(11))
