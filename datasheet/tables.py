@@ -22,7 +22,8 @@ class Line:
 
 CHARACTERISTICS = {
     "Conversion": [
-        Line("DC conversion gain", "RF tone at the LO frequency, four phases, C_F removed", "gain", "dB", 2),
+        Line("DC conversion gain", "RF tone at the LO frequency, C_F removed; magnitude over the four phases, over the "
+             "differential EMF of the 200 ohm source", "gain", "dB", 2),
         Line("DC conversion gain", "the same, gain part of the model", "model.gain_model_db", "dB", 2, MODEL),
         Line("model gain error", "model against its own 3 x 40 ns transistor run", "model_gain", "dB", 2, MODEL),
         Line("HD3", "1 MHz, 600 mVpp differential, switches held on in one phase", "hd3", "dBc", 1),

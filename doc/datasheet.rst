@@ -101,6 +101,8 @@ A release just after a delayed edge is the worst case, nine periods to ``done``.
 
 The label in each slot of ``sign, mag`` is the trial applied there. The calibration time, the catch-up slot and the offset 500 ns after release are in the electrical characteristics. The search has no redundancy, so each trial must settle before the next strobe.
 
+The code holds for the supply at which it was found. The DAC step scales with vdd and a self-mixing offset does not, so a later change of supply leaves part of a trimmed self-mixing offset at the output, and with a large one the residual fails 25 mV. After a change of supply the channel is calibrated again through ``rst_n``.
+
 Operating conditions
 --------------------
 

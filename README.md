@@ -39,7 +39,7 @@ The table is written by `make datasheet` (`python3 -m datasheet`) from the CI ru
 | catch-up slot, `done` to the fall of `cal` | 20 to 30 ns (project row) | 24.3 ns (typ) | 24.3 to 24.6 ns | met |
 | time at the opposite code polarity | 0 ns (project row) | 0 ns (typ) | 0 ns everywhere | met |
 | supply current after calibration | 5.5 mA | 4.05 mA (typ) | judged at typ, 2.94 to 4.36 mA over corners | met |
-| DC conversion gain, capacitor removed | 18 to 24 dB | 21.85 dB (slow_cold) | 21.44 to 21.85 dB | met |
+| DC conversion gain, capacitor removed, over the differential EMF of the 200 ohm source | 18 to 24 dB | 21.85 dB (slow_cold) | 21.44 to 21.85 dB | met |
 | HD3 at 600 mVpp, 1 MHz, extracted core | -45 dBc | -82.0 dBc (slow_hot) | -90.5 to -82.0 dBc | met |
 | receive loop margin | 50 deg | 77.6 deg (fast_cold) | 77.6 to 86.4 deg | met |
 | calibration loop margin | 45 deg | 54.0 deg (fast_cold) | 54.0 to 59.8 deg | met |
