@@ -1,7 +1,8 @@
 loop: tia, cmfb and servo loops by tian's method, the ota's local common-mode loop by a step, switches on, rf_cap and source in place
 .include include/channel.sp
 
-.param calv=0
+* mode 0 receive, 1 calibration, 2 the catch-up slot (cal and done both high)
+.param mode=0
 
 vdd vdd 0 {vdd}
 
@@ -12,8 +13,8 @@ rrfp rfp 0 100
 rrfn rfn 0 100
 
 * mode and code
-vcal cal 0 {calv*vdd}
-vdone done 0 {(1-calv)*vdd}
+vcal cal 0 {mode > 0 ? vdd : 0}
+vdone done 0 {mode == 1 ? 0 : vdd}
 .include include/code0.sp
 
 xdut rfp rfn lop lon outp outn cal done sign m5 m4 m3 m2 m1 m0 strobe cmp otap otan cmco cmci srvo srvi vdd 0 channel_open
@@ -41,8 +42,8 @@ iotan 0 xdut.xtia.xota.xn pwl(0 0 5n 0 5.05n {icm})
 
 .control
 set num_threads=1
-foreach mode 0 1
-  alterparam calv=$mode
+foreach mode 0 1 2
+  alterparam mode=$mode
   reset
 
   * differential loop, balanced injection so that only the differential half circuit is driven
@@ -84,7 +85,7 @@ foreach mode 0 1
   alter ipcm acmag=0
 end
 
-* servo loop, the same in both modes
+* servo loop, the same in every mode
 alter vpsr acmag=1
 ac dec 40 100 10g
 let fwd = v(srvi)
@@ -99,9 +100,9 @@ let ret = v(srvo)
 let ip = i(vpsr)
 write ref_i.raw fwd ret ip
 
-* common-mode step, both modes
+* common-mode step, receive and calibration
 foreach mode 0 1
-  alterparam calv=$mode
+  alterparam mode=$mode
   alterparam icm=1u
   reset
   option reltol=1e-4
