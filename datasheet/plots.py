@@ -6,7 +6,7 @@ from meas.cli import LO_HZ
 from meas.signals import MeasureError
 
 COLOURS = {"typ": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green"}
-MODES = (("0", "receive", "-"), ("1", "calibration", "--"))
+MODES = (("0", "receive", "-"), ("1", "calibration", "--"), ("2", "catch-up", ":"))
 
 
 def pyplot():

@@ -60,7 +60,10 @@ CHARACTERISTICS = {
     "Loops": [
         Line("receive loop phase margin", "switches on, rf_cap and 200 ohm source", "pm_rx", "deg", 1),
         Line("receive loop unity-gain frequency", "the same", "loop.fu_rx_mhz", "MHz", 0),
-        Line("calibration loop phase margin", "C_F out", "pm_cal", "deg", 1),
+        Line("calibration loop phase margin", "C_F out, during the search (``cal`` high, ``done`` low)", "pm_cal",
+             "deg", 1),
+        Line("catch-up loop phase margin", "C_F out, in the catch-up slot (``cal`` and ``done`` high)", "pm_catchup",
+             "deg", 1),
         Line("CMFB loop phase margin", "worse mode", "pm_cm", "deg", 1),
         Line("V-to-I servo phase margin", "", "pm_ref", "deg", 1),
         Line("OTA local common-mode step overshoot", "worse mode", "ota_cm_step", "%", 1),

@@ -58,7 +58,7 @@ Ports
 Modes
 -----
 
-The logic's ``cal`` output sets the mode. Every DC current is the same in both modes, so the offset that the search trims is the offset that the receiver has. Only capacitors and the tracking path of C_F are switched.
+The logic's ``cal`` output sets the mode, and ``done``, high with ``cal`` for the last half clock period of calibration, marks the catch-up slot. Every DC current is the same in both modes, so the offset that the search trims is the offset that the receiver has. Only capacitors and the tracking path of C_F are switched.
 
 .. list-table::
    :header-rows: 1
@@ -68,10 +68,14 @@ The logic's ``cal`` output sets the mode. Every DC current is the same in both m
      - C_F
      - OTA
      - TIA loop
-   * - calibration (``cal`` high)
+   * - calibration (``cal`` high, ``done`` low)
      - its switch at the virtual-ground plate is open, and the open plate tracks the output through R_T
      - part of the compensation capacitance switched out, for a fast loop
      - R_F with C_F2 (1 pF), each trial settles within its clock period
+   * - catch-up slot (``cal`` and ``done`` high, half a clock period)
+     - its switch still open, and the open plate meets the tracking midpoint through about 160 ohm
+     - as in calibration; the switched plates are shorted to each other
+     - R_F with C_F2, each output loaded by the catch-up path; the half unit settles here
    * - receive (``cal`` low)
      - in, through its switch
      - compensation in

@@ -65,7 +65,7 @@ The architecture was reviewed before design by readers who worked concrete cases
    * - case 1
      - The open C_F plate holds the untrimmed offset through the search, and at reconnection the output steps back and decays with R_F C_F, so 25 mV is reached only 740 to 810 ns after release.
      - serious
-     - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 100 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: 2.87 to 4.07 mV over corners, 0.10 to 6.76 mV in magnitude over the samples.
+     - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 160 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: 2.87 to 4.07 mV over corners, 0.10 to 6.76 mV in magnitude over the samples.
      - calibrate, rows settled (every corner) and settled_mismatch (10 samples).
    * - case 2
      - The offset is trimmed at one OTA current and used at another.
@@ -120,7 +120,7 @@ The architecture was reviewed before design by readers who worked concrete cases
    * - R18
      - No single tracking resistor meets both the trial error and the 500 ns row.
      - serious
-     - On the last decision ``done`` rises and ``cal`` falls on the next falling edge of the delayed clock, 24.5 ns later. In that slot C_F tracks through about 100 ohm (160 ohm at slow_cold). The tracking resistor during the search is 2.3 kohm. A third attempt returned the tracking current to the outputs through a cross-coupled pair, which met the trial error but slowed start-up to 2.7 to 10.5 us, so it was taken out and the trial error row stays pending.
+     - On the last decision ``done`` rises and ``cal`` falls on the next falling edge of the delayed clock, 24.5 ns later. In that slot C_F tracks through about 160 ohm (135 at fast_cold, 225 at slow_cold). The tracking resistor during the search is 2.3 kohm. A third attempt returned the tracking current to the outputs through a cross-coupled pair, which met the trial error but slowed start-up to 2.7 to 10.5 us, so it was taken out and the trial error row stays pending.
      - settled and settled_mismatch; catchup; step.
    * - R19
      - The standing half unit settled with R_F C_F.
@@ -247,3 +247,8 @@ The architecture was reviewed before design by readers who worked concrete cases
      - minor
      - The plot draws the raw trace over the average with an inset of the last ten LO periods and labels the release, the plot code reads every limit from the limits files, the comment gives the 0.67 mA of the supply run, and the documents no longer cite the plan.
      - ``make datasheet``.
+   * - revision 5
+     - The catch-up bypass loaded each output through 100 ohm, and the loop bench never set ``cal`` and ``done`` both high: 36.2 deg at fast_cold.
+     - serious
+     - A 40 um switch and 87 ohm rppd: 49.2 to 53.6 deg.
+     - pm_catchup.

@@ -23,6 +23,7 @@ ROWS = {
     "trial_error": (2.16, 3.19, 2.50, 1.41),
     "pm_rx": (81.2, 86.4, 84.0, 77.6),
     "pm_cal": (56.8, 59.8, 58.0, 54.0),
+    "pm_catchup": (51.0, 52.8, 53.6, 49.2),
     "pm_cm": (61.7, 66.9, 64.0, 57.3),
     "pm_ref": (93.6, 96.0, 95.0, 92.3),
     "ota_cm_step": (9.5, 7.6, 8.0, 17.2),
@@ -91,7 +92,7 @@ def loop_raws(folder, unity_hz):
     dc = 3000.0
     loop_gain = dc / ((1 + 1j * frequency / (unity_hz / dc)) * (1 + 1j * frequency / (2 * unity_hz)))
     through = 2 * loop_gain + 1
-    for mode in ("0", "1"):
+    for mode in ("0", "1", "2"):
         write_raw(folder / f"dm_{mode}_v.raw", [("AC Analysis", {
             "frequency": frequency.astype(complex), "v(fwd)": np.ones_like(through), "v(ret)": -through})])
         write_raw(folder / f"dm_{mode}_i.raw", [("AC Analysis", {
