@@ -64,7 +64,7 @@ def loops(path, folders, label):
     lower.set_xlabel("frequency (Hz)")
     upper.set_ylim(-40, 90)
     lower.set_ylim(-270, 10)
-    upper.legend(fontsize=6, ncol=1, loc="upper right")
+    upper.legend(fontsize=6, ncol=2, loc="upper right")
     upper.set_title("TIA loop gain, switches on, rf_cap and 200 ohm source", fontsize=9)
     save(figure, path, label)
 

@@ -233,7 +233,7 @@ class Results:
             self.plain("receive loop margin", "pm_rx", 1, "deg"),
             self.plain("calibration loop margin, during the search", "pm_cal", 1, "deg"),
             self.plain("catch-up loop margin, `cal` and `done` high", "pm_catchup", 1, "deg"),
-            self.plain("CMFB margin, worse mode", "pm_cm", 1, "deg"),
+            self.plain("CMFB margin, worst of receive, calibration and catch-up", "pm_cm", 1, "deg"),
             self.plain("V-to-I servo margin", "pm_ref", 1, "deg"),
             self.overshoot(),
             self.plain("loaded DC gain of the OTA", "dc_gain", 1, "dB"),

@@ -64,7 +64,7 @@ CHARACTERISTICS = {
              "deg", 1),
         Line("catch-up loop phase margin", "C_F out, in the catch-up slot (``cal`` and ``done`` high)", "pm_catchup",
              "deg", 1),
-        Line("CMFB loop phase margin", "worse mode", "pm_cm", "deg", 1),
+        Line("CMFB loop phase margin", "worst of receive, calibration and the catch-up slot", "pm_cm", "deg", 1),
         Line("V-to-I servo phase margin", "", "pm_ref", "deg", 1),
         Line("OTA local common-mode step overshoot", "worse mode", "ota_cm_step", "%", 1),
         Line("OTA loaded DC gain", "receive loop gain at 1 kHz, rf_cap open", "dc_gain", "dB", 1),

@@ -165,7 +165,7 @@ Every figure below holds at four corners of the kit.
 Electrical characteristics
 --------------------------
 
-The tables are written by ``make datasheet`` from one whole run of ``signoff run signoff/tune_null.toml``, the CI run on fc300ee, whose name also stands in the first line of the generated tables and at the foot of each plot. Minimum and maximum are taken over the four corners, or over 10 fixed-seed mismatch samples at typ where the conditions say so, and typical is the typ corner. "Extracted core" means that mixer_quad, ota and cmfb are simulated on their extracted netlists (capacitance only) and every other cell on its schematic with estimated wire loads. "Model" rows come from the behavioural model, whose parameters are block simulations of the same run at the same corner. A limit marked "(project)" is a row that the design adds to the specification's.
+The tables are written by ``make datasheet`` from one whole run of ``signoff run signoff/tune_null.toml``, the CI run on ed16d0f, whose name also stands in the first line of the generated tables and at the foot of each plot. Minimum and maximum are taken over the four corners, or over 10 fixed-seed mismatch samples at typ where the conditions say so, and typical is the typ corner. "Extracted core" means that mixer_quad, ota and cmfb are simulated on their extracted netlists (capacitance only) and every other cell on its schematic with estimated wire loads. "Model" rows come from the behavioural model, whose parameters are block simulations of the same run at the same corner. A limit marked "(project)" is a row that the design adds to the specification's.
 
 .. include:: datasheet_tables.rst
    :start-after: .. start characteristics
@@ -207,7 +207,7 @@ Curves
 
 .. figure:: datasheet_loop.png
 
-   Loop gain of the TIA in receive (solid) and calibration (dashed) at the four corners, extracted core, with the switches on and the source capacitive through rf_cap. The legend gives each phase margin.
+   Loop gain of the TIA in receive (solid), calibration (dashed) and the catch-up slot (dotted) at the four corners, extracted core, with the switches on and the source capacitive through rf_cap. The legend gives each phase margin.
 
 .. figure:: datasheet_model.png
 
@@ -225,7 +225,7 @@ The search logic ``sar_trim`` is synthesisable SystemVerilog. In the channel's b
 Supply current
 --------------
 
-The supply current by block is the average over the last 40 LO periods of one more run of the calibrate bench at typ, in which each block's vdd pin has its own 0 V source. ``make datasheet`` makes it from the calibrate run folder of the CI run on fc300ee, with the same netlists and stimulus. The logic's current is its power from the flow at the tools' default switching activity, divided by 1.2 V, because d_cosim draws no current.
+The supply current by block is the average over the last 40 LO periods of one more run of the calibrate bench at typ, in which each block's vdd pin has its own 0 V source. ``make datasheet`` makes it from the calibrate run folder of the CI run on ed16d0f, with the same netlists and stimulus. The logic's current is its power from the flow at the tools' default switching activity, divided by 1.2 V, because d_cosim draws no current.
 
 rf_cap and mixer_quad have no supply pin. lvl_shift sinks its current from the virtual grounds, so that current is drawn through R_F from the OTA's output stage and counts in the OTA's figure. The StrongARM draws only leakage once the strobe has stopped, and sar_logic's figure is that of its kit buffer cells.
 
@@ -236,7 +236,7 @@ rf_cap and mixer_quad have no supply pin. lvl_shift sinks its current from the v
 Area
 ----
 
-mixer_quad, ota and cmfb are drawn, and their areas are the cell boundaries that ``signoff`` measured in the CI run on fc300ee. The logic's area is its standard-cell area after the flow. Every other cell is not drawn yet, and its area is an estimate. The active area of its MOS devices and the bodies of its resistors are scaled by the ratio of drawn area (less MIM) to the same device area in each of the three drawn cells, which spans about 4.8 to 11.2 over the three, so each estimate is a range from the lowest ratio to the highest. Its MIM plates are added as squares of the kit's largest MIM device with their Metal5 enclosure. Estimates and the total are rounded to two significant digits. The last column gives each cell's figures.
+mixer_quad, ota and cmfb are drawn, and their areas are the cell boundaries that ``signoff`` measured in the CI run on ed16d0f. The logic's area is its standard-cell area after the flow. Every other cell is not drawn yet, and its area is an estimate. The active area of its MOS devices and the bodies of its resistors are scaled by the ratio of drawn area (less MIM) to the same device area in each of the three drawn cells, which spans about 4.8 to 11.2 over the three, so each estimate is a range from the lowest ratio to the highest. Its MIM plates are added as squares of the kit's largest MIM device with their Metal5 enclosure. Estimates and the total are rounded to two significant digits. The last column gives each cell's figures.
 
 .. include:: datasheet_tables.rst
    :start-after: .. start area

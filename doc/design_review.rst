@@ -65,7 +65,7 @@ The architecture was reviewed before design by readers who worked concrete cases
    * - case 1
      - The open C_F plate holds the untrimmed offset through the search, and at reconnection the output steps back and decays with R_F C_F, so 25 mV is reached only 740 to 810 ns after release.
      - serious
-     - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 160 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: 2.87 to 4.07 mV over corners, 0.10 to 6.76 mV in magnitude over the samples.
+     - Fixed. During calibration the open plates track the output through 2.3 kohm each to a midpoint with its own divider, and through about 160 ohm in the catch-up slot (R18). The offset 500 ns after release is a row of its own: 3.77 to 5.51 mV over corners, 0.17 to 9.31 mV in magnitude over the samples (CI run on ed16d0f).
      - calibrate, rows settled (every corner) and settled_mismatch (10 samples).
    * - case 2
      - The offset is trimmed at one OTA current and used at another.
@@ -85,7 +85,7 @@ The architecture was reviewed before design by readers who worked concrete cases
    * - R11
      - The trim was found at one OTA current and used at another: 42.4 mV in sample 4.
      - serious
-     - The folded-cascode OTA runs the same currents in both modes. Only the switched part of its compensation capacitance and the C_F path change with ``cal``. The output shift between the modes at a fixed code is under 0.001 mV in the 10 samples, and the residual after trim is -6.24 to 3.37 mV over the samples.
+     - The folded-cascode OTA runs the same currents in both modes. Only the switched part of its compensation capacitance and the C_F path change with ``cal``. The output shift between the modes at a fixed code is under 0.001 mV in the 10 samples, and the residual after trim is -8.82 to 4.97 mV over the samples (CI run on ed16d0f).
      - offset_mismatch; mode_shift in 10 samples (modes bench).
    * - R12
      - The residual was read before the output had settled.
@@ -140,7 +140,7 @@ The architecture was reviewed before design by readers who worked concrete cases
    * - R22
      - The fold sinks of the OTA's first stage are set by a local loop that senses the second-stage gates, and no bench showed its stability.
      - serious
-     - With that loop broken the rest of the OTA has no stable operating point, and the extracted cell has no port inside the loop, so the loop bench steps a 1 uA common-mode current into the first-stage outputs in both modes and reads the fold-sink gate, which follows T / (1 + T). A project row holds the worse mode's overshoot under 23 %, that of a two-pole loop with 45 deg of margin. Calibration is the worse mode at every corner, 7.6 to 17.2 % (loop, one ``signoff sim`` run a corner, extracted core). A ring near 400 MHz in the first 4 ns at fast_cold is not judged by the row.
+     - With that loop broken the rest of the OTA has no stable operating point, and the extracted cell has no port inside the loop, so the loop bench steps a 1 uA common-mode current into the first-stage outputs in both modes and reads the fold-sink gate, which follows T / (1 + T). A project row holds the worse mode's overshoot under 23 %, that of a two-pole loop with 45 deg of margin. Calibration is the worse mode at every corner, 7.6 to 17.4 % (loop, CI run on ed16d0f, extracted core). A ring near 400 MHz in the first 4 ns at fast_cold is not judged by the row.
      - ota_cm_step at every corner (loop).
    * - R23
      - The startup bench stopped with "timestep too small" 6.16 us into the supply ramp at ss, 1.08 V, -40 C with bcs passives.

@@ -56,3 +56,5 @@ The price is a slower catch-up at slow_cold. In scratch calibrate runs at slow_c
 In the scratch transient the 8-LSB step now overshoots by 10.7 % at typ, 9.1 % at slow_cold and 11.9 % at fast_cold, and settles to 1 % within 20.3, 23.0 and 16.5 ns, inside the 25 ns slot (26.8, 25.3 and 23.0 ns before). The bypass switch is off during the search, so the trial error at slow_hot is 3.1989 mV against 3.1996 mV before (step bench, scratch signoff sim side by side), and the noise estimate at typ is 0.437 mVrms in both.
 
 The loop bench now runs the catch-up state too, and the row ``pm_catchup`` holds its differential margin to 45 deg at the four corners. The CMFB margin row takes the worst of the three states; in the catch-up state it is 51.6 to 61.2 deg.
+
+The two new resistors change the mismatch samples. The kit draws mismatch per instance in netlist order, so every instance after them in the channel draws anew, and the 10 samples of the CI run on ed16d0f are a new draw: -67.9 to 101.3 mV before trim, against -69.2 to 106.9 mV on ed9d1d9. The model's own channel draws move the same way. To tell the redraw from the circuit, the old circuit with two unconnected rppd of the same size in the same places was run at typ in the 10 samples (scratch ``signoff sim``). It drew the same offsets before trim, within 0.001 mV, ended at the same codes, and its residuals are within 0.21 mV of the CI run's; its offsets 500 ns after release are within 0.94 mV. The samples in which the model ends one step away from the transistors (README, Model) are therefore boundary cases of this draw, not an effect of the catch-up path.

@@ -23,34 +23,35 @@ The datasheet (`doc/datasheet.rst`) gives the ports, the two modes, the calibrat
 
 ## Results
 
-mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (CI run on commit ed9d1d9, see "CI time") at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. The model rows come from the behavioural model, set against its own transistor run at each corner, and the logic rows from the RTL and the routed logic. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every transistor row, because not every cell is drawn.
+mixer_quad, ota and cmfb are drawn, and every bench simulates their extracted netlists (capacitance only). The other cells are schematics, with estimated wire loads on the nets that reach them. Unless a row says otherwise, the figures come from one full `signoff run signoff/tune_null.toml` (CI run on commit ed16d0f, see "CI time") at the four corners (typ, slow_hot, slow_cold, fast_cold) and in 10 mismatch samples at typ. The model rows come from the behavioural model, set against its own transistor run at each corner, and the logic rows from the RTL and the routed logic. `signoff run` writes the same table, for the run at hand, to `build/signoff/tune_null/spec/table.md`; it says "on the schematic" for every transistor row, because not every cell is drawn.
 
 <!-- results table: written by make datasheet, edit datasheet/readme.py instead -->
 
-The table is written by `make datasheet` (`python3 -m datasheet`) from the CI run on ed9d1d9, the run behind the datasheet's tables.
+The table is written by `make datasheet` (`python3 -m datasheet`) from the CI run on ed16d0f, the run behind the datasheet's tables.
 
 | figure | limit | worst | range | status |
 |---|---|---|---|---|
-| residual offset after trim | -25 to 25 mV | -3.39 mV (fast_cold) | -3.39 to -2.85 mV, 1.72 to 2.39 mV before trim | met |
-| residual offset, 10 mismatch samples | -25 to 25 mV | -6.24 mV (sample 8) | -6.24 to 3.37 mV, -69.2 to 106.9 mV before trim | met |
-| offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 6.77 mV (sample 10) | 2.87 to 4.07 mV over corners, 0.12 to 6.77 mV in the samples | met |
-| residual at the MSB boundary, slow_cold, untrimmed +252.5 and -248.9 mV | -25 to 25 mV (project rows) | +3.85 mV | +3.85 and -0.47 mV, codes -28 and +28 | met |
-| calibration time, reset released just after a delayed clock edge | 500 ns | 446.5 ns (slow_hot) | 444.0 to 446.5 ns | met |
-| catch-up slot, `done` to the fall of `cal` | 20 to 30 ns (project row) | 24.3 ns (typ) | 24.3 to 24.6 ns | met |
+| residual offset after trim | -25 to 25 mV | -3.48 mV (slow_hot) | -3.48 to -3.22 mV, 1.72 to 2.39 mV before trim | met |
+| residual offset, 10 mismatch samples | -25 to 25 mV | -8.82 mV (sample 3) | -8.82 to 4.97 mV, -67.9 to 101.3 mV before trim | met |
+| offset 500 ns after a reset released just after a delayed clock edge, as a magnitude | 25 mV (project rows) | 9.31 mV (sample 3) | 3.77 to 5.51 mV over corners, 0.17 to 9.31 mV in the samples | met |
+| residual at the MSB boundary, slow_cold, untrimmed +252.5 and -248.9 mV | -25 to 25 mV (project rows) | +4.03 mV | +4.03 and -0.65 mV, codes -28 and +28 | met |
+| calibration time, reset released just after a delayed clock edge | 500 ns | 446.7 ns (slow_hot) | 444.1 to 446.7 ns | met |
+| catch-up slot, `done` to the fall of `cal` | 20 to 30 ns (project row) | 24.2 ns (typ) | 24.2 to 24.4 ns | met |
 | time at the opposite code polarity | 0 ns (project row) | 0 ns (typ) | 0 ns everywhere | met |
 | supply current after calibration | 5.5 mA | 4.05 mA (typ) | judged at typ, 2.94 to 4.36 mA over corners | met |
 | DC conversion gain, capacitor removed, over the differential EMF of the 200 ohm source | 18 to 24 dB | 21.85 dB (slow_cold) | 21.44 to 21.85 dB | met |
 | HD3 at 600 mVpp, 1 MHz, extracted core | -45 dBc | -82.0 dBc (slow_hot) | -90.5 to -82.0 dBc | met |
 | receive loop margin | 50 deg | 77.6 deg (fast_cold) | 77.6 to 86.4 deg | met |
-| calibration loop margin | 45 deg | 54.0 deg (fast_cold) | 54.0 to 59.8 deg | met |
-| CMFB margin, worse mode | 45 deg | 57.3 deg (fast_cold) | 57.3 to 66.9 deg | met |
+| calibration loop margin, during the search | 45 deg | 53.9 deg (fast_cold) | 53.9 to 59.7 deg | met |
+| catch-up loop margin, `cal` and `done` high | 45 deg (project row) | 49.2 deg (fast_cold) | 49.2 to 53.6 deg | met |
+| CMFB margin, worst of receive, calibration and catch-up | 45 deg | 51.6 deg (fast_cold) | 51.6 to 61.2 deg | met |
 | V-to-I servo margin | 45 deg | 92.3 deg (fast_cold) | 92.3 to 96.0 deg | met |
-| overshoot of the OTA's local common-mode loop after a common-mode step, worse mode | 23 % (project row) | 17.2 % (fast_cold) | 7.6 to 17.2 %, calibration the worse mode at every corner | met |
+| overshoot of the OTA's local common-mode loop after a common-mode step, worse mode | 23 % (project row) | 17.4 % (fast_cold) | 7.6 to 17.4 %, calibration the worse mode at every corner | met |
 | loaded DC gain of the OTA | 60 dB (project row) | 63.9 dB (slow_hot) | 63.9 to 71.4 dB | met |
 | loaded DC gain at fast_cold moved to 1.08 V and 85 C | 60 dB (project row) | 61.4 dB | one case | met |
 | MSB step, calibration mode, LO running | 270 to 370 mV (project row) | 279.2 mV (slow_hot) | 279.2 to 357.4 mV | met |
 | MSB trial error at the strobe, 40 ns after the step | 2.5 mV (project row) | 3.19 mV (slow_hot) | 1.43 to 3.19 mV | missed at slow_hot after three attempts, pending |
-| MSB trial error at fast_cold moved to 1.08 V and 85 C | 2.5 mV (project row) | 2.27 mV | both signs | met |
+| MSB trial error at fast_cold moved to 1.08 V and 85 C | 2.5 mV (project row) | 2.26 mV | both signs | met |
 | output shift between modes at a fixed code, 10 samples | 3 mV (project row) | 0.0005 mV | under 0.001 mV | met |
 | start-up after a 10 us supply ramp | 2 us | 0 us | settled as the ramp ends | met |
 | calibration step time constant, LO running |  | 7.03 ns (slow_cold) | 4.25 to 7.03 ns | printed as tau_ns |
@@ -71,37 +72,37 @@ The table is written by `make datasheet` (`python3 -m datasheet`) from the CI ru
 
 ![calibration at typ](doc/datasheet_calibration.png)
 
-The plot is the calibration transient at typ with the extracted core, written by `make datasheet` from the CI run on ed9d1d9. The untrimmed offset is small and positive, so the search takes the negative sign, tries every bit and ends at code 0; the half unit then moves the output by half a step.
+The plot is the calibration transient at typ with the extracted core, written by `make datasheet` from the CI run on ed16d0f. The untrimmed offset is small and positive, so the search takes the negative sign, tries every bit and ends at code 0; the half unit then moves the output by half a step.
 
 Outside CI, `make crossed` runs the short benches at four crossings of process, supply, temperature and passives, and the loop and step benches also at each crossing moved to 1.08 V and 85 C ("Crossed corners" in `doc/`). `make rfamp` runs the self-mixing cases at typ at a tighter solver tolerance ("Self-mixing cases"). Both record misses as well as passes; the misses at the crossings are in the pending list.
 
 ### Model
 
-The model bench (`model/`, bench `model`) runs its own block simulations at the corner and then the model. Its DAC run comes first, and the operating point of that run at code 0 in calibration mode with the LO held gives the virtual-ground level and the output common mode (`vg_mv`, `out_cm_mv`), at which the feedback network, the latch, the quad, rf_cap and the LO buffers are run. The gain part solves one side of the running quad over one LO period, with each switch's conductance taken from its gate waveform, rf_cap and the RF-node capacitance in series with the 200 ohm source, R_F at the corner and the loop's finite gain. The search part runs the search logic over 200 fixed-seed draws with the measured DAC steps, the calibration loop's settling and tracking tail, the latch's trip-point spread and noise, the untrimmed offset formed as the OTA's input offset times the running LO's noise gain plus the current offsets through R_F, and the mode shift. The latch search takes each decision from the StrongARM's outputs, and a read at which they are less than half the supply apart fails the bench. The channel and latch draws and the 200 search draws have fixed seeds of their own at each corner. The transistor gain is the gain bench's stimulus and settings in three phases of 40 ns. The latch noise is an estimate from `.noise`. The figures below are from the model bench in the CI run on ed9d1d9.
+The model bench (`model/`, bench `model`) runs its own block simulations at the corner and then the model. Its DAC run comes first, and the operating point of that run at code 0 in calibration mode with the LO held gives the virtual-ground level and the output common mode (`vg_mv`, `out_cm_mv`), at which the feedback network, the latch, the quad, rf_cap and the LO buffers are run. The gain part solves one side of the running quad over one LO period, with each switch's conductance taken from its gate waveform, rf_cap and the RF-node capacitance in series with the 200 ohm source, R_F at the corner and the loop's finite gain. The search part runs the search logic over 200 fixed-seed draws with the measured DAC steps, the calibration loop's settling and tracking tail, the latch's trip-point spread and noise, the untrimmed offset formed as the OTA's input offset times the running LO's noise gain plus the current offsets through R_F, and the mode shift. The latch search takes each decision from the StrongARM's outputs, and a read at which they are less than half the supply apart fails the bench. The channel and latch draws and the 200 search draws have fixed seeds of their own at each corner. The transistor gain is the gain bench's stimulus and settings in three phases of 40 ns. The latch noise is an estimate from `.noise`. The figures below are from the model bench in the CI run on ed16d0f.
 
 | corner | R_F | R_on | noise gain | gain, model | gain, transistors (3 x 40 ns) | error | untrimmed offset, sigma | trip point, sigma | yield | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2701 ohm | 34.1 ohm | 20.9 | 21.91 dB | 21.77 dB | 0.14 dB | 33.9 mV | 2.46 mV | 100 % | 3.9 min |
-| slow_hot | 2992 ohm | 50.3 ohm | 20.1 | 21.81 dB | 21.62 dB | 0.19 dB | 32.6 mV | 2.58 mV | 100 % | 3.7 min |
-| slow_cold | 2941 ohm | 47.4 ohm | 20.0 | 21.92 dB | 21.78 dB | 0.14 dB | 33.9 mV | 1.77 mV | 100 % | 3.9 min |
-| fast_cold | 2419 ohm | 25.3 ohm | 20.1 | 21.53 dB | 21.42 dB | 0.11 dB | 32.4 mV | 2.81 mV | 100 % | 3.6 min |
+| typ | 2701 ohm | 34.1 ohm | 20.9 | 21.91 dB | 21.77 dB | 0.14 dB | 34.3 mV | 2.46 mV | 100 % | 3.9 min |
+| slow_hot | 2992 ohm | 50.3 ohm | 20.1 | 21.81 dB | 21.62 dB | 0.19 dB | 29.1 mV | 2.58 mV | 100 % | 3.5 min |
+| slow_cold | 2941 ohm | 47.4 ohm | 20.0 | 21.92 dB | 21.78 dB | 0.14 dB | 40.6 mV | 1.77 mV | 100 % | 3.4 min |
+| fast_cold | 2419 ohm | 25.3 ohm | 20.1 | 21.53 dB | 21.42 dB | 0.11 dB | 33.0 mV | 2.81 mV | 100 % | 3.1 min |
 
-The model also predicts the residuals of the 10 transistor mismatch samples from their offsets before trim, with the parameters of the same run at typ (`python3 -m model.compare` on that run's values and model output, which `make model-compare` does after a model run of its own). It ends at the same code as the transistors in every sample, and its residuals are within 1.92 mV of theirs.
+The model also predicts the residuals of the 10 transistor mismatch samples from their offsets before trim, with the parameters of the same run at typ (`python3 -m model.compare` on that run's values and model output, which `make model-compare` does after a model run of its own). It ends at the transistors' code in 7 of the 10 samples, where its residuals are within 3.87 mV of theirs. In samples 4 and 7 it ends one step away and in sample 8 with the other sign, and there the two differ by 4.0 to 9.9 mV. A code of -0 or +0 is code 0 with the sign bit set or clear, which sets the half unit's direction; the model's sign at code 0 is read from its residual.
 
-| sample | before trim | model residual | transistor residual |
-|---|---|---|---|
-| 1 | -36.78 mV | -2.07 mV | -2.79 mV |
-| 2 | 2.90 mV | -2.19 mV | -2.52 mV |
-| 3 | -3.86 mV | 1.08 mV | 0.81 mV |
-| 4 | 19.00 mV | 3.98 mV | 3.37 mV |
-| 5 | -16.98 mV | -2.11 mV | -1.71 mV |
-| 6 | 106.86 mV | 2.57 mV | 2.87 mV |
-| 7 | -33.08 mV | 1.63 mV | 1.62 mV |
-| 8 | 0.78 mV | -4.31 mV | -6.24 mV |
-| 9 | -69.23 mV | -4.77 mV | -4.18 mV |
-| 10 | -18.83 mV | -3.96 mV | -4.43 mV |
+| sample | before trim | model code | model residual | transistor code | transistor residual |
+|---|---|---|---|---|---|
+| 1 | -32.27 mV | +3 | 2.44 mV | +3 | 1.53 mV |
+| 2 | 4.39 mV | -0 | -0.70 mV | -0 | 0.53 mV |
+| 3 | 0.14 mV | -0 | -4.95 mV | -0 | -8.82 mV |
+| 4 | 24.52 mV | -2 | -0.41 mV | -1 | 3.60 mV |
+| 5 | -16.66 mV | +1 | -1.79 mV | +1 | -2.19 mV |
+| 6 | 101.28 mV | -10 | -3.01 mV | -10 | -0.05 mV |
+| 7 | -40.27 mV | +3 | -5.56 mV | +4 | 4.34 mV |
+| 8 | 0.13 mV | -0 | -4.96 mV | +0 | 4.97 mV |
+| 9 | -67.94 mV | +6 | -3.48 mV | +6 | -5.95 mV |
+| 10 | -19.63 mV | +1 | -4.76 mV | +1 | -4.97 mV |
 
-At typ the untrimmed offsets of the model's 30 channel draws have a sigma of 33.9 mV and run from -73.4 to 108.0 mV, beside -69.2 to 106.9 mV before trim in the 10 transistor samples.
+At typ the untrimmed offsets of the model's 30 channel draws have a sigma of 34.3 mV and run from -58.9 to 72.9 mV, beside -67.9 to 101.3 mV before trim in the 10 transistor samples.
 
 ### Logic
 
@@ -111,7 +112,7 @@ The search bench compares every output with a reference model of the search one 
 
 ### Drawn cells
 
-mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run on ed9d1d9.
+mixer_quad, ota and cmfb are drawn by `layout/draw.py` from the kit's PCells, each with its own configuration (`signoff/mixer_quad.toml`, `signoff/ota.toml`, `signoff/cmfb.toml`) whose `signoff run` checks DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the block alone, simulated on its extracted netlist at the four corners. The channel's benches simulate the three extracted netlists, capacitance only, with their parallel fingers merged by `extract/merge.py`. Every other cell is still a schematic. The figures are from the cells' own `signoff run` in the CI run on ed16d0f.
 
 | cell | area | wiring | row | extracted, four corners |
 |---|---|---|---|---|
@@ -125,16 +126,16 @@ The quad is one row of eight half-switches in the order m1 m2 m3 m4 m4 m3 m2 m1 
 
 ### CI time
 
-The CI run on ed9d1d9 took 229.8 CPU-minutes in 36 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, which `.ci/run` prints at its end. On a two-core machine of the same speed that is about 115 minutes, against the limit of 120. The split below gives the model bench's own CPU figure (`cpu_min`, printed by each run) and divides the rest of the total, the tests and the build included, over the other benches by the wall time of their run folders.
+The CI run on ed16d0f took 214.3 CPU-minutes in 33 minutes on 8 cores of an Intel Xeon Processor at 2.00 GHz, which `.ci/run` prints at its end. On a two-core machine of the same speed that is about 107 minutes, against the limit of 120. The split below gives the model bench's own CPU figure (`cpu_min`, printed by each run) and divides the rest of the total, the tests and the build included, over the other benches by the wall time of their run folders.
 
 | item | runs | CPU-minutes | budget |
 |---|---|---|---|
-| calibrate (4 corners, 10 samples, 2 boundary rows) | 16 | 137.5 | 85 |
-| step | 5 | 35.0 | 28 |
-| gain | 4 | 10.8 | 14 |
-| model at four corners, and the rerun of its fault | 8 | 30.4 | 12 |
-| loop with the rerun of its fault, startup, hd3, modes, noise, timing, the three drawn cells, logic and flow, tests and build | | 16.0 | 11 |
-| total | | 229.8 | 150 |
+| calibrate (4 corners, 10 samples, 2 boundary rows) | 16 | 135.5 | 85 |
+| step | 5 | 30.7 | 28 |
+| gain | 4 | 9.5 | 14 |
+| model at four corners, and the rerun of its fault | 8 | 25.9 | 12 |
+| loop with the rerun of its fault, startup, hd3, modes, noise, timing, the three drawn cells, logic and flow, tests and build | | 12.8 | 11 |
+| total | | 214.3 | 150 |
 
 The step bench now runs on a fixed 12 ps grid at `reltol=5e-3` (8 ps at 1.32 V), the gain bench at `reltol=5e-3` with a 20 ps step, and the model's block runs skip their failing first Newton attempt. Each change was checked against the setting it replaced, side by side, and cut the step and gain runs to about half and a model run by about a third (failure notes "CI time on two cores" and "Model bench cost"). The calibrate runs found no saving: every coarser step or looser tolerance tried moved the residual or saved nothing, and the run at fast_cold now takes a 10 ps step, because the 20 ps step read its offsets 0.65 to 0.73 mV high against 10 and 5 ps runs. The budget of 150 CPU-minutes is missed, and the total moves with the machine's speed on the day (212 to 305 CPU-minutes for the same simulations on this Xeon before these changes), so a slower two-core machine would pass 120 minutes. This stands in the pending list.
 
