@@ -91,7 +91,7 @@ def main(argv=None):
     worst = 0.0
     for sample, result in predicted.items():
         worst = max(worst, abs(result.residual_mv - residual[sample]))
-        print(f"| {sample} | {before[sample]:.2f} | {result.code:+d} | {result.residual_mv:.2f} | {residual[sample]:.2f} |")
+        print(f"| {sample} | {before[sample]:.2f} | {result.label} | {result.residual_mv:.2f} | {residual[sample]:.2f} |")
     print(f"worst_difference_mv = {worst:.4g}")
     return 0
 

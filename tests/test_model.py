@@ -192,6 +192,8 @@ def test_compare_predicts_the_samples():
     assert result.returncode == 0, result.stderr
     rows = [line.split("|") for line in result.stdout.splitlines() if line.startswith("| ") and "sample" not in line]
     assert [float(row[4]) for row in rows] == [-2.1, -2.1, -4.0]
+    # code 0 keeps the sign that the search took
+    assert [row[3].strip() for row in rows] == ["-4", "+5", "-0"]
     assert figures(result.stdout)["worst_difference_mv"] == pytest.approx(5.0)
 
 

@@ -87,7 +87,7 @@ The model bench (`model/`, bench `model`) runs its own block simulations at the 
 | slow_cold | 2941 ohm | 47.4 ohm | 20.0 | 21.92 dB | 21.78 dB | 0.14 dB | 40.6 mV | 1.77 mV | 100 % | 3.4 min |
 | fast_cold | 2419 ohm | 25.3 ohm | 20.1 | 21.53 dB | 21.42 dB | 0.11 dB | 33.0 mV | 2.81 mV | 100 % | 3.1 min |
 
-The model also predicts the residuals of the 10 transistor mismatch samples from their offsets before trim, with the parameters of the same run at typ (`python3 -m model.compare` on that run's values and model output, which `make model-compare` does after a model run of its own). It ends at the transistors' code in 7 of the 10 samples, where its residuals are within 3.87 mV of theirs. In samples 4 and 7 it ends one step away and in sample 8 with the other sign, and there the two differ by 4.0 to 9.9 mV. A code of -0 or +0 is code 0 with the sign bit set or clear, which sets the half unit's direction; the model's sign at code 0 is read from its residual.
+The model also predicts the residuals of the 10 transistor mismatch samples from their offsets before trim, with the parameters of the same run at typ (`python3 -m model.compare` on that run's values and model output, which `make model-compare` does after a model run of its own). It ends at the transistors' code in 7 of the 10 samples, where its residuals are within 3.87 mV of theirs. In samples 4 and 7 it ends one step away and in sample 8 with the other sign, and there the two differ by 4.0 to 9.9 mV. A code of -0 or +0 is code 0 with the sign bit set or clear, which sets the half unit's direction.
 
 | sample | before trim | model code | model residual | transistor code | transistor residual |
 |---|---|---|---|---|---|
